@@ -1,0 +1,22 @@
+CONFIG := signoff/mixer.toml
+PYTHON ?= python3
+
+.PHONY: test unit signoff top trim-resolution clean
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+top:
+	signoff sim $(CONFIG) top --corner tt
+
+# mismatch off at tt: the bench's own floor for lo rejection
+trim-resolution:
+	signoff sim $(CONFIG) trim --corner tt --samples 0 | tee build/trim_resolution.log
+
+clean:
+	rm -rf build

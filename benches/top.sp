@@ -1,0 +1,67 @@
+* top: whole macro downconverting 1.5 ghz
+.include $ROOT/cells/mixer_top.spice
+.option num_threads=1
+.param flo=745e6 frf=1.5e9 fif={abs(frf-2*flo)}
+.param arf=14.142m alo=0.5
+.csparam flo={flo}
+.csparam fif={fif}
+.csparam frf={frf}
+
+* supply and bias
+vdd vdd 0 {vdd}
+iibias vdd ibias 50u
+
+* lo, 50 ohm differential, 4 dbm available
+vlop lo_source_p 0 sin(0 {alo} {flo})
+vlon lo_source_n 0 sin(0 {-alo} {flo})
+rlop lo_source_p lo_p 25
+rlon lo_source_n lo_n 25
+
+* rf, 100 ohm differential and terminated: -30 dbm
+vrfp rf_source_p 0 sin(0 {arf} {frf})
+vrfn rf_source_n 0 sin(0 {-arf} {frf})
+rrfp rf_source_p rf_p 50
+rrfn rf_source_n rf_n 50
+rterm rf_p rf_n 100
+
+* macro at trim code 8
+xdut rf_p rf_n lo_p lo_n ibias vdd 0 0 0 vdd 0 0 0 bb_i_p bb_i_n bb_q_p bb_q_n vdd 0 mixer_top
+
+* baseband filter input
+rfilter_i bb_i_p bb_i_n 20k
+rfilter_q bb_q_p bb_q_n 20k
+cfilter_ip bb_i_p 0 1p
+cfilter_in bb_i_n 0 1p
+cfilter_qp bb_q_p 0 1p
+cfilter_qn bb_q_n 0 1p
+
+.save v(rf_p) v(rf_n) v(bb_i_p) v(bb_i_n) v(bb_q_p) v(bb_q_n)
+.save v(xdut.xcore.gm_i_p) v(xdut.xcore.gm_i_n) v(xdut.xcore.mid_i_p) v(xdut.xcore.mid_i_n)
+.save v(xdut.xcore.gm_q_p) v(xdut.xcore.gm_q_n) v(xdut.xcore.mid_q_p) v(xdut.xcore.mid_q_n)
+.save v(xdut.xcore.xgm_i.source_p) v(xdut.xcore.xgm_i.source_n)
+.save v(xdut.xcore.xgm_q.source_p) v(xdut.xcore.xgm_q.source_n)
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+
+* saturation voltages at the crossing point
+op
+let vdsat_gm_i_1 = @m.xdut.xcore.xgm_i.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let vdsat_gm_i_2 = @m.xdut.xcore.xgm_i.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let vdsat_lower_i = @m.xdut.xcore.xlower_i.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let vdsat_upper_i = @m.xdut.xcore.xupper_i.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let vdsat_gm_q_1 = @m.xdut.xcore.xgm_q.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let vdsat_gm_q_2 = @m.xdut.xcore.xgm_q.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let vdsat_lower_q = @m.xdut.xcore.xlower_q.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let vdsat_upper_q = @m.xdut.xcore.xupper_q.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let lo_frequency = flo
+let if_frequency = fif
+let rf_frequency = frf
+print lo_frequency if_frequency rf_frequency vdsat_gm_i_1 vdsat_gm_i_2 vdsat_lower_i vdsat_upper_i vdsat_gm_q_1 vdsat_gm_q_2 vdsat_lower_q vdsat_upper_q > top_op.txt
+
+tran 5p 250n 0 5p
+wrdata top.txt v(rf_p) v(rf_n) v(bb_i_p) v(bb_i_n) v(bb_q_p) v(bb_q_n) v(xdut.xcore.gm_i_p) v(xdut.xcore.gm_i_n) v(xdut.xcore.mid_i_p) v(xdut.xcore.mid_i_n) v(xdut.xcore.gm_q_p) v(xdut.xcore.gm_q_n) v(xdut.xcore.mid_q_p) v(xdut.xcore.mid_q_n) v(xdut.xcore.xgm_i.source_p) v(xdut.xcore.xgm_i.source_n) v(xdut.xcore.xgm_q.source_p) v(xdut.xcore.xgm_q.source_n)
+.endc
+.end
