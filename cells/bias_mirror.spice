@@ -27,7 +27,7 @@ xrt tail_rep vss vss sky130_fd_pr__res_high_po w=0.69 l=12.5
 xcgm vg_gm vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * quad gate levels: switch replica at half current (150 uA in w=20) over a 0.62 V gm drain target
-xrup vg_hi vg_lo vss sky130_fd_pr__res_high_po w=0.69 l=11.6
+xrup vg_hi vg_lo vss sky130_fd_pr__res_high_po w=0.69 l=18
 xmsr vg_lo vg_lo drain_rep vss sky130_fd_pr__nfet_01v8_lvt w=6.67 l=0.15 nf=1 ad=1.934 as=1.934 pd=13.92 ps=13.92
 xrd drain_rep vss vss sky130_fd_pr__res_high_po w=0.69 l=25
 xclo vg_lo vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32

@@ -116,7 +116,10 @@ def rejection(waves, channel, lo):
 
     def level(segment):
         start, stop = SETTLE + segment[0], SETTLE + segment[1]
-        measure.whole_periods(time, start, 1 / lo, round((stop - start) * lo))
+        periods = (stop - start) * lo
+        if abs(periods - round(periods)) > 1e-6 * periods:
+            raise ValueError(f"segment of {stop - start:.6g} s holds {periods:.6g} lo periods")
+        measure.whole_periods(time, start, 1 / lo, round(periods))
         return measure.mean(time, output, start, stop)
 
     # the tone-off level is taken on both sides of the tones, so a slow drift of the outputs cancels

@@ -1,0 +1,585 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import baseband  # noqa: E402
+import gain  # noqa: E402
+import lo_phase  # noqa: E402
+import measure  # noqa: E402
+import noise  # noqa: E402
+import supply_tone  # noqa: E402
+import top  # noqa: E402
+import trim  # noqa: E402
+
+CORE = "xdut.xcore"
+LO, RF, IF = 745e6, 1.5e9, 10e6
+RF_AMPLITUDE = 0.02
+
+
+def grid(stop, step, start=0.0):
+    return start + step * np.arange(round((stop - start) / step) + 1)
+
+
+def tone(t, amplitude, freq, phase_deg=0.0):
+    return amplitude * np.cos(2 * np.pi * freq * t + math.radians(phase_deg))
+
+
+def split(level, difference):
+    return level + difference / 2, level - difference / 2
+
+
+def write_record(path, time, nodes):
+    names = ["time"] + [f"v({net})" for net in nodes]
+    table = np.column_stack([time, *nodes.values()])
+    np.savetxt(path, table, fmt="% .12e", header=" ".join(f"{name:<18}" for name in names), comments=" ")
+    return path
+
+
+def write_values(path, values):
+    path.write_text("".join(f"{name} = {value:.12e}\n" for name, value in values.items()))
+    return path
+
+
+def record(tmp_path, time, nodes):
+    return measure.read_waveforms(write_record(tmp_path / "record.txt", time, nodes))
+
+
+def run_main(module, folder, monkeypatch, capsys):
+    monkeypatch.setattr(sys, "argv", [f"{module.__name__}.py", str(folder)])
+    module.main()
+    return figures(capsys.readouterr().out)
+
+
+def figures(text):
+    printed = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            printed[name] = float(value)
+    return printed
+
+
+def db(ratio):
+    return 20 * math.log10(ratio)
+
+
+# run folder
+
+def test_run_folder_from_argument(monkeypatch, tmp_path):
+    monkeypatch.setattr(sys, "argv", ["top.py", str(tmp_path)])
+    monkeypatch.setenv("SIGNOFF_DIR", "/elsewhere")
+    assert baseband.run_folder() == tmp_path
+
+
+def test_run_folder_from_environment(monkeypatch, tmp_path):
+    monkeypatch.setattr(sys, "argv", ["top.py"])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert baseband.run_folder() == tmp_path
+
+
+def test_run_folder_missing(monkeypatch):
+    monkeypatch.setattr(sys, "argv", ["top.py"])
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit, match="no run folder"):
+        baseband.run_folder()
+
+
+# conversion gain
+
+def gain_nodes(time, outputs, rf_frequency=RF, if_frequency=IF):
+    # each pin pair also carries a tone at the other frequency, so a swap of the two shows
+    nodes = dict(zip(("rf_p", "rf_n"), split(0.9, tone(time, RF_AMPLITUDE, rf_frequency, 30)
+                                             + tone(time, 0.004, if_frequency, 70))))
+    for channel, amplitude in outputs.items():
+        difference = tone(time, amplitude, if_frequency, -50) + tone(time, 0.03, rf_frequency, 10)
+        nodes[f"bb_{channel}_p"], nodes[f"bb_{channel}_n"] = split(1.4, difference)
+    return nodes
+
+
+@pytest.mark.parametrize("channel, amplitude", [("i", 0.1), ("q", 0.05)])
+def test_conversion_gain(tmp_path, channel, amplitude):
+    time = grid(250e-9, 50e-12)
+    waves = record(tmp_path, time, gain_nodes(time, {"i": 0.1, "q": 0.05}))
+    result = baseband.conversion_gain_db(waves, channel, RF, IF, 50e-9, 250e-9)
+    assert result == pytest.approx(db(amplitude / RF_AMPLITUDE), abs=1e-6)
+
+
+def test_conversion_gain_ignores_output_sign(tmp_path):
+    time = grid(250e-9, 50e-12)
+    nodes = gain_nodes(time, {"i": 0.1})
+    nodes["bb_i_p"], nodes["bb_i_n"] = nodes["bb_i_n"], nodes["bb_i_p"]
+    waves = record(tmp_path, time, nodes)
+    assert baseband.conversion_gain_db(waves, "i", RF, IF, 50e-9, 250e-9) == pytest.approx(db(5), abs=1e-6)
+
+
+@pytest.mark.parametrize("start, stop", [(50e-9, 200e-9), (50e-9, 249.9e-9)])
+def test_conversion_gain_rejects_partial_periods(tmp_path, start, stop):
+    time = grid(250e-9, 50e-12)
+    waves = record(tmp_path, time, gain_nodes(time, {"i": 0.1}))
+    with pytest.raises(ValueError, match="periods"):
+        baseband.conversion_gain_db(waves, "i", RF, IF, start, stop)
+
+
+# stack margins
+
+STACK_LEVELS = {"xgm_{}.source_p": 0.25, "xgm_{}.source_n": 0.25, "gm_{}_p": 0.55, "gm_{}_n": 0.55,
+                "mid_{}_p": 0.95, "mid_{}_n": 0.95}
+DROPS = {"gm": 0.30, "lower": 0.40, "upper": 0.45}
+SATURATION = {
+    "vdsat_gm_i_1": 0.05, "vdsat_gm_i_2": 0.07, "vdsat_lower_i": 0.15, "vdsat_upper_i": 0.20,
+    "vdsat_gm_q_1": 0.06, "vdsat_gm_q_2": 0.08, "vdsat_lower_q": 0.16, "vdsat_upper_q": 0.21,
+}
+
+# drain and source of each device, read from the core, gm stage and switch quad netlists
+DEVICES = {
+    "gm_i_1": (f"{CORE}.gm_i_p", f"{CORE}.xgm_i.source_p"),
+    "gm_q_2": (f"{CORE}.gm_q_n", f"{CORE}.xgm_q.source_n"),
+    "lower_i_3": (f"{CORE}.mid_i_n", f"{CORE}.gm_i_n"),
+    "lower_q_4": (f"{CORE}.mid_q_p", f"{CORE}.gm_q_n"),
+    "upper_i_2": ("bb_i_n", f"{CORE}.mid_i_p"),
+    "upper_q_1": ("bb_q_p", f"{CORE}.mid_q_p"),
+}
+
+
+def stack_nodes(time, common_modes):
+    nodes = {}
+    for channel in baseband.CHANNELS:
+        for pattern, level in STACK_LEVELS.items():
+            nodes[f"{CORE}.{pattern.format(channel)}"] = np.full_like(time, level)
+        for side in "pn":
+            nodes[f"bb_{channel}_{side}"] = np.full_like(time, common_modes[channel])
+    return nodes
+
+
+def triangle(time, centre, depth, width=2e-9):
+    return depth * np.clip(1 - np.abs(time - centre) / (width / 2), 0, 1)
+
+
+def squeeze(nodes, time, device, depth, centre):
+    drain, source = DEVICES[device]
+    nodes[drain] = nodes[drain] - triangle(time, centre, depth)
+    nodes[source] = nodes[source] + triangle(time, centre, depth)
+
+
+def saturation_key(device):
+    level, channel, _ = device.split("_")
+    return f"vdsat_{device}" if level == "gm" else f"vdsat_{level}_{channel}"
+
+
+def base_margin(device):
+    return DROPS[device.split("_")[0]] - SATURATION[saturation_key(device)]
+
+
+@pytest.mark.parametrize("worse, milder", [
+    ("gm_i_1", "upper_q_1"), ("upper_q_1", "gm_i_1"),
+    ("lower_i_3", "gm_q_2"), ("gm_q_2", "lower_i_3"),
+    ("upper_i_2", "lower_q_4"), ("lower_q_4", "upper_i_2"),
+])
+def test_stack_margins(tmp_path, worse, milder):
+    time = grid(250e-9, 50e-12)
+    nodes = stack_nodes(time, {"i": 1.40, "q": 1.40})
+
+    # a deeper squeeze before the window must be ignored
+    squeeze(nodes, time, worse, 0.06, 120e-9)
+    squeeze(nodes, time, milder, 0.03, 200e-9)
+    squeeze(nodes, time, worse, 0.2, 20e-9)
+    waves = record(tmp_path, time, nodes)
+
+    margins = baseband.stack_margins(waves, SATURATION, 50e-9, 250e-9)
+    assert len(margins) == 20
+    assert margins[worse] == pytest.approx(base_margin(worse) - 0.12, abs=1e-9)
+    assert margins[milder] == pytest.approx(base_margin(milder) - 0.06, abs=1e-9)
+    assert measure.worst(margins) == (worse, pytest.approx(base_margin(worse) - 0.12, abs=1e-9))
+
+
+def test_stack_margins_need_every_saturation_voltage(tmp_path):
+    time = grid(250e-9, 50e-12)
+    waves = record(tmp_path, time, stack_nodes(time, {"i": 1.40, "q": 1.40}))
+    partial = {name: value for name, value in SATURATION.items() if name != "vdsat_upper_q"}
+    with pytest.raises(KeyError, match="vdsat_upper_q"):
+        baseband.stack_margins(waves, partial, 50e-9, 250e-9)
+
+
+# top bench
+
+def top_folder(folder, gains, common_modes, widest):
+    time = grid(250e-9, 50e-12)
+    nodes = gain_nodes(time, {channel: RF_AMPLITUDE * value for channel, value in gains.items()})
+    for channel, level in common_modes.items():
+        for side, sign in (("p", 1), ("n", -1)):
+            nodes[f"bb_{channel}_{side}"] += level - 1.4 + sign * (0.008 + tone(time, 0.0005, 2 * LO))
+    nodes |= {net: wave for net, wave in stack_nodes(time, common_modes).items() if not net.startswith("bb_")}
+    write_record(folder / "top.txt", time, nodes)
+
+    printed = {"lo_frequency": LO, "if_frequency": IF, "rf_frequency": RF}
+    for channel in baseband.CHANNELS:
+        printed |= {f"vdsat_gm_{channel}_1": 0.12, f"vdsat_gm_{channel}_2": 0.12,
+                    f"vdsat_lower_{channel}": 0.10, f"vdsat_upper_{channel}": 0.11}
+    printed[saturation_key(widest)] = 0.17
+    write_values(folder / "top_op.txt", printed)
+
+
+@pytest.mark.parametrize("gains, common_modes, widest", [
+    ({"i": 4.0, "q": 2.5}, {"i": 1.40, "q": 1.45}, "gm_q_2"),
+    ({"i": 2.5, "q": 4.0}, {"i": 1.45, "q": 1.40}, "gm_i_1"),
+])
+def test_top(tmp_path, monkeypatch, capsys, gains, common_modes, widest):
+    top_folder(tmp_path, gains, common_modes, widest)
+    monkeypatch.setattr(sys, "argv", ["top.py", str(tmp_path)])
+    top.main()
+    output = capsys.readouterr().out
+    printed = figures(output)
+
+    assert printed["gain_i_db"] == pytest.approx(db(gains["i"]), abs=1e-4)
+    assert printed["gain_q_db"] == pytest.approx(db(gains["q"]), abs=1e-4)
+    assert printed["gain_db"] == pytest.approx(db(2.5), abs=1e-4)
+    assert printed["out_cm_low_v"] == pytest.approx(1.40, abs=1e-5)
+    assert printed["out_cm_high_v"] == pytest.approx(1.45, abs=1e-5)
+    assert printed["stack_margin_mv"] == pytest.approx(130, abs=1e-3)
+    assert f"stack margin set by {widest}" in output
+
+
+@pytest.mark.parametrize("name", ["top.txt", "top_op.txt"])
+def test_top_missing_file(tmp_path, monkeypatch, capsys, name):
+    top_folder(tmp_path, {"i": 4.0, "q": 2.5}, {"i": 1.40, "q": 1.45}, "gm_q_2")
+    (tmp_path / name).unlink()
+    monkeypatch.setattr(sys, "argv", ["top.py", str(tmp_path)])
+    with pytest.raises(ValueError, match=re.escape(name)):
+        top.main()
+    assert capsys.readouterr().out == ""
+
+
+def test_top_garbled_record(tmp_path, monkeypatch, capsys):
+    top_folder(tmp_path, {"i": 4.0, "q": 2.5}, {"i": 1.40, "q": 1.45}, "gm_q_2")
+    path = tmp_path / "top.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1] + [lines[-1][:40]]) + "\n")
+    monkeypatch.setattr(sys, "argv", ["top.py", str(tmp_path)])
+    with pytest.raises(ValueError, match="expected 19 fields"):
+        top.main()
+    assert capsys.readouterr().out == ""
+
+
+# gain bench
+
+GAIN_POINTS = {"1g": (505e6, 1.0e9), "2g": (995e6, 2.0e9)}
+
+
+def gain_folder(folder, gains):
+    time = grid(250e-9, 50e-12)
+    for label, (lo, rf) in GAIN_POINTS.items():
+        outputs = {channel: RF_AMPLITUDE * value for channel, value in gains[label].items()}
+        write_record(folder / f"gain_{label}.txt", time, gain_nodes(time, outputs, rf, IF))
+        write_values(folder / f"gain_{label}_op.txt", {"lo_frequency": lo, "if_frequency": IF, "rf_frequency": rf})
+
+
+@pytest.mark.parametrize("gains", [
+    {"1g": {"i": 3.0, "q": 2.0}, "2g": {"i": 1.5, "q": 2.5}},
+    {"1g": {"i": 2.0, "q": 3.0}, "2g": {"i": 2.5, "q": 1.5}},
+])
+def test_gain(tmp_path, monkeypatch, capsys, gains):
+    gain_folder(tmp_path, gains)
+    printed = run_main(gain, tmp_path, monkeypatch, capsys)
+    for label, values in gains.items():
+        for channel, value in values.items():
+            assert printed[f"gain_{label}_{channel}_db"] == pytest.approx(db(value), abs=1e-4)
+    assert printed["gain_1g_db"] == pytest.approx(db(2.0), abs=1e-4)
+    assert printed["gain_2g_db"] == pytest.approx(db(1.5), abs=1e-4)
+
+
+@pytest.mark.parametrize("name", ["gain_1g.txt", "gain_1g_op.txt", "gain_2g.txt", "gain_2g_op.txt"])
+def test_gain_missing_file(tmp_path, monkeypatch, capsys, name):
+    gain_folder(tmp_path, {"1g": {"i": 3.0, "q": 2.0}, "2g": {"i": 1.5, "q": 2.5}})
+    (tmp_path / name).unlink()
+    monkeypatch.setattr(sys, "argv", ["gain.py", str(tmp_path)])
+    with pytest.raises(ValueError, match=re.escape(name)):
+        gain.main()
+    assert "gain_2g_db" not in capsys.readouterr().out
+
+
+# supply tone bench
+
+SUPPLY_TONES = {"1m": (1e6, 0.010), "10m": (10e6, 0.008)}
+
+
+def supply_folder(folder, outputs):
+    time = grid(1.1e-6, 1e-9)
+    nodes = {"vdd": 1.8 + sum(tone(time, amplitude, frequency, 20) for frequency, amplitude in SUPPLY_TONES.values())}
+    for channel, amplitudes in outputs.items():
+        difference = sum(tone(time, amplitudes[label], SUPPLY_TONES[label][0], -35) for label in SUPPLY_TONES)
+        nodes[f"bb_{channel}_p"], nodes[f"bb_{channel}_n"] = split(1.42, difference)
+    write_record(folder / "supply_tone.txt", time, nodes)
+
+
+@pytest.mark.parametrize("outputs", [
+    {"i": {"1m": 1e-4, "10m": 2e-4}, "q": {"1m": 3e-4, "10m": 5e-5}},
+    {"i": {"1m": 3e-4, "10m": 5e-5}, "q": {"1m": 1e-4, "10m": 2e-4}},
+])
+def test_supply_tone(tmp_path, monkeypatch, capsys, outputs):
+    supply_folder(tmp_path, outputs)
+    printed = run_main(supply_tone, tmp_path, monkeypatch, capsys)
+    for label, (_, supply) in SUPPLY_TONES.items():
+        for channel in baseband.CHANNELS:
+            expected = db(supply / outputs[channel][label])
+            assert printed[f"rejection_{label}_{channel}_db"] == pytest.approx(expected, abs=1e-4)
+    assert printed["rejection_1m_db"] == pytest.approx(db(0.010 / 3e-4), abs=1e-4)
+    assert printed["rejection_10m_db"] == pytest.approx(db(0.008 / 2e-4), abs=1e-4)
+
+
+def test_supply_tone_missing_record(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(sys, "argv", ["supply_tone.py", str(tmp_path)])
+    with pytest.raises(ValueError, match=r"supply_tone\.txt"):
+        supply_tone.main()
+    assert capsys.readouterr().out == ""
+
+
+# lo phase
+
+def trapezoid(time, frequency, lag_deg, duty_error=0.0):
+    # linear edges several samples long, so interpolated crossings are exact
+    turns = frequency * time - lag_deg / 360
+    ramp = 1 - 4 * np.abs(turns - np.round(turns))
+    return np.clip(3 * (ramp + 2 * duty_error), -1, 1)
+
+
+def buffer_nodes(time, frequency, lags, duty_errors=None):
+    nodes = {}
+    for buffer, lag in zip(lo_phase.BUFFERS, lags):
+        wave = trapezoid(time, frequency, lag, (duty_errors or {}).get(buffer, 0.0))
+        nodes[f"xdut.{buffer}_p"], nodes[f"xdut.{buffer}_n"] = split(0.9, 0.6 * wave)
+    return nodes
+
+
+def phase_record(path, frequency, lags):
+    time = grid(51e-9, 10e-12, start=29e-9)
+    return write_record(path, time, buffer_nodes(time, frequency, lags))
+
+
+@pytest.mark.parametrize("frequency", [500e6, 1e9])
+def test_edge_errors_zero(tmp_path, frequency):
+    waves = measure.read_waveforms(phase_record(tmp_path / "phase.txt", frequency, (0, 45, 90, 135)))
+    assert lo_phase.edge_errors(waves, frequency) == pytest.approx([0] * 8, abs=1e-6)
+
+
+@pytest.mark.parametrize("moved, expected", [
+    ("lo0", [-2, 0, 0, 2, -2, 0, 0, 2]),
+    ("lo45", [2, -2, 0, 0, 2, -2, 0, 0]),
+    ("lo135", [0, 0, 2, -2, 0, 0, 2, -2]),
+])
+def test_edge_errors_one_buffer_late(tmp_path, moved, expected):
+    lags = [45 * index + 2 * (buffer == moved) for index, buffer in enumerate(lo_phase.BUFFERS)]
+    waves = measure.read_waveforms(phase_record(tmp_path / "phase.txt", 500e6, lags))
+    assert lo_phase.edge_errors(waves, 500e6) == pytest.approx(expected, abs=1e-6)
+
+
+def test_edge_errors_duty_error(tmp_path):
+    time = grid(51e-9, 10e-12, start=29e-9)
+    nodes = buffer_nodes(time, 500e6, (0, 45, 90, 135), {"lo45": 0.01})
+    waves = record(tmp_path, time, nodes)
+    assert lo_phase.edge_errors(waves, 500e6) == pytest.approx([-1.8, 1.8, 0, 0, 1.8, -1.8, 0, 0], abs=1e-6)
+
+
+def test_edge_errors_reversed_order(tmp_path):
+    waves = measure.read_waveforms(phase_record(tmp_path / "phase.txt", 500e6, (0, -45, -90, -135)))
+    assert lo_phase.edge_errors(waves, 500e6) == pytest.approx([270] * 8, abs=1e-6)
+
+
+@pytest.mark.parametrize("last_edge", [0, 25e-9])
+def test_edge_errors_need_edges(tmp_path, last_edge):
+    time = grid(51e-9, 10e-12)
+    nodes = buffer_nodes(time, 500e6, (0, 45, 90, 135))
+    held = time > last_edge
+    for side, level in (("p", 1.2), ("n", 0.6)):
+        nodes[f"xdut.lo90_{side}"] = np.where(held, level, nodes[f"xdut.lo90_{side}"])
+    waves = record(tmp_path, time, nodes)
+    with pytest.raises(ValueError, match="no edge"):
+        lo_phase.edge_errors(waves, 500e6)
+
+
+@pytest.mark.parametrize("moved, expected", [
+    ({"600e6": (0, 46, 93, 135), "850e6": (0, 45, 91.5, 135)}, {"600e6": 3.0, "850e6": 1.5}),
+    ({"600e6": (0, 45, 88.5, 135), "850e6": (0, 44, 87, 135)}, {"600e6": 1.5, "850e6": 3.0}),
+])
+def test_lo_phase(tmp_path, monkeypatch, capsys, moved, expected):
+    for label in lo_phase.FREQUENCIES:
+        phase_record(tmp_path / f"lo_phase_{label}.txt", float(label), moved.get(label, (0, 45, 90, 135)))
+    printed = run_main(lo_phase, tmp_path, monkeypatch, capsys)
+    for label in lo_phase.FREQUENCIES:
+        assert printed[f"error_{float(label) / 1e6:.0f}m_deg"] == pytest.approx(expected.get(label, 0), abs=1e-6)
+    assert printed["error_deg"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_lo_phase_missing_record(tmp_path, monkeypatch, capsys):
+    for label in lo_phase.FREQUENCIES[:-1]:
+        phase_record(tmp_path / f"lo_phase_{label}.txt", float(label), (0, 45, 90, 135))
+    monkeypatch.setattr(sys, "argv", ["lo_phase.py", str(tmp_path)])
+    with pytest.raises(ValueError, match=r"lo_phase_1000e6\.txt"):
+        lo_phase.main()
+    assert "error_deg" not in capsys.readouterr().out
+
+
+# trim
+
+@pytest.mark.parametrize("code_i, code_q, expected", [
+    (0, 15, "ti0=0 ti1=0 ti2=0 ti3=0 tq0=1 tq1=1 tq2=1 tq3=1"),
+    (15, 0, "ti0=1 ti1=1 ti2=1 ti3=1 tq0=0 tq1=0 tq2=0 tq3=0"),
+    (8, 5, "ti0=0 ti1=0 ti2=0 ti3=1 tq0=1 tq1=0 tq2=1 tq3=0"),
+    (11, 8, "ti0=1 ti1=1 ti2=0 ti3=1 tq0=0 tq1=0 tq2=0 tq3=1"),
+])
+def test_code_parameters(code_i, code_q, expected):
+    assert trim.code_parameters(code_i, code_q) == expected.split()
+
+
+def test_duty_errors(tmp_path):
+    duties = {"lo0": 0.02, "lo45": -0.01, "lo90": 0.0, "lo135": 0.005}
+    time = grid(70e-9, 10e-12)
+    waves = record(tmp_path, time, buffer_nodes(time, 500e6, (0, 45, 90, 135), duties))
+    assert trim.duty_errors(waves, 500e6, 40e-9, 60e-9) == pytest.approx(duties, abs=1e-9)
+
+
+SLOPES = {"500m": (0.6 - 0.8j) * 1e-3, "1g": (-0.28 + 0.96j) * 1e-3}
+
+
+def search_vectors(vectors, wanted, channel, zeros, amplitudes):
+    # lines that pass half a code to one side of zero, nearest at the given code
+    for label, zero in zeros.items():
+        for code in trim.SEARCH_CODES:
+            vectors[label, channel, code] = SLOPES[label] * (code - zero + 0.5j)
+        wanted[label, channel, trim.MID_CODE] = amplitudes[label]
+
+
+@pytest.mark.parametrize("zeros, amplitudes, expected", [
+    ({"500m": 6.7, "1g": 6.9}, {"500m": 0.05, "1g": 0.05}, 7),
+    ({"500m": 5.0, "1g": 11.0}, {"500m": 0.1, "1g": 0.05}, 9),
+    ({"500m": 5.0, "1g": 11.0}, {"500m": 0.05, "1g": 0.1}, 7),
+    ({"500m": 11.0, "1g": 5.0}, {"500m": 0.1, "1g": 0.05}, 7),
+    ({"500m": 17.2, "1g": 16.4}, {"500m": 0.05, "1g": 0.05}, 15),
+    ({"500m": -2.4, "1g": -0.8}, {"500m": 0.05, "1g": 0.05}, 0),
+])
+def test_choose_code(zeros, amplitudes, expected):
+    vectors, wanted = {}, {}
+    search_vectors(vectors, wanted, "i", zeros, amplitudes)
+    search_vectors(vectors, wanted, "q", {"500m": 3.2, "1g": 2.9}, {"500m": 0.05, "1g": 0.05})
+    assert trim.choose_code(vectors, wanted, "i") == expected
+    assert trim.choose_code(vectors, wanted, "q") == 3
+
+
+TRIM_CHANNELS = {
+    "i": {"level": 5e-3, "drift": 4e3, "shift_0": 3e-4, "shift_90": -4e-4, "wanted": 0.05},
+    "q": {"level": -2e-3, "drift": -6e3, "shift_0": -1e-4, "shift_90": 2e-4, "wanted": 0.03},
+}
+
+
+def trim_output(time, lo, level, drift, shift_0, shift_90, wanted):
+    # the outputs follow the rf schedule of the record 2 ns late, with a settling step the windows must skip
+    settle = trim.SETTLE
+    output = level + drift * time + tone(time, 2e-3, lo, 40)
+    for switch in (22e-9, 52e-9, 82e-9, 112e-9):
+        output += 3e-3 * ((time >= settle + switch) & (time < settle + switch + 6e-9))
+    output += shift_0 * ((time >= settle + 22e-9) & (time < settle + 52e-9))
+    output += shift_90 * ((time >= settle + 52e-9) & (time < settle + 82e-9))
+    output += wanted * np.sin(2 * np.pi * trim.INTERMEDIATE * time) * (time >= settle + 112e-9)
+    return output
+
+
+def trim_record(tmp_path, lo, stop=trim.SETTLE + trim.WANTED[1]):
+    time = grid(stop, 50e-12)
+    nodes = {}
+    for channel, settings in TRIM_CHANNELS.items():
+        nodes[f"bb_{channel}_p"], nodes[f"bb_{channel}_n"] = split(1.43, trim_output(time, lo, **settings))
+    return record(tmp_path, time, nodes)
+
+
+@pytest.mark.parametrize("lo", trim.LO_FREQUENCIES.values())
+@pytest.mark.parametrize("channel", baseband.CHANNELS)
+def test_rejection(tmp_path, lo, channel):
+    settings = TRIM_CHANNELS[channel]
+
+    # over one period a ramp adds 2j s exp(-j w t0) / w to the phasor of the wanted tone
+    omega = 2 * np.pi * trim.INTERMEDIATE
+    start = trim.SETTLE + trim.WANTED[0]
+    ramp = 2j * settings["drift"] * np.exp(-1j * omega * start) / omega
+    wanted = abs(-1j * settings["wanted"] + ramp)
+    expected = db(wanted / math.hypot(settings["shift_0"], settings["shift_90"]))
+
+    assert trim.rejection(trim_record(tmp_path, lo), channel, lo) == pytest.approx(expected, abs=1e-6)
+
+
+def test_rejection_short_record(tmp_path):
+    waves = trim_record(tmp_path, 500e6, stop=200e-9)
+    with pytest.raises(ValueError, match="outside the record"):
+        trim.rejection(waves, "i", 500e6)
+
+
+# noise
+
+NOISE_VALUES = {"degeneration_ohm": 64.0, "load_ohm": 1200.0, "device_density": 2e-16, "gain": 3.0,
+                "load_transimpedance": 900.0}
+
+
+def noise_folder(folder, **changes):
+    write_values(folder / "noise_values.txt", NOISE_VALUES | changes)
+
+
+@pytest.mark.parametrize("celsius", [-40, 27, 105])
+def test_noise_source_alone(tmp_path, monkeypatch, capsys, celsius):
+    monkeypatch.setenv("SIGNOFF_TEMP", str(celsius))
+    noise_folder(tmp_path, device_density=0.0, load_transimpedance=0.0, degeneration_ohm=0.0)
+    printed = run_main(noise, tmp_path, monkeypatch, capsys)
+    assert printed["nf_dsb_db"] == pytest.approx(10 * math.log10(math.pi**2 / 8), abs=1e-5)
+    assert printed["input_devices_nv"] == 0
+
+
+@pytest.mark.parametrize("celsius", [-40, 27, 105])
+@pytest.mark.parametrize("contribution", ["devices", "loads", "degeneration"])
+def test_noise_one_contribution_equal_to_source(tmp_path, monkeypatch, capsys, celsius, contribution):
+    monkeypatch.setenv("SIGNOFF_TEMP", str(celsius))
+    thermal = 4 * 1.380649e-23 * (celsius + 273.15)
+    source = thermal * 100 / 4
+    voltage_gain, load = NOISE_VALUES["gain"], NOISE_VALUES["load_ohm"]
+    changes = {"device_density": 0.0, "load_transimpedance": 0.0, "degeneration_ohm": 0.0}
+    if contribution == "devices":
+        changes["device_density"] = source * voltage_gain**2
+    elif contribution == "loads":
+        changes["load_transimpedance"] = voltage_gain * math.sqrt(source * load / (2 * thermal))
+    else:
+        changes["degeneration_ohm"] = 25.0
+    noise_folder(tmp_path, **changes)
+
+    printed = run_main(noise, tmp_path, monkeypatch, capsys)
+    assert printed["nf_dsb_db"] == pytest.approx(10 * math.log10(math.pi**2 / 4), abs=1e-5)
+    assert printed[f"input_{contribution}_nv"] == pytest.approx(1e9 * math.sqrt(source), rel=1e-5)
+
+
+@pytest.mark.parametrize("name", list(NOISE_VALUES))
+def test_noise_missing_value(tmp_path, monkeypatch, capsys, name):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    values = dict(NOISE_VALUES)
+    del values[name]
+    write_values(tmp_path / "noise_values.txt", values)
+    monkeypatch.setattr(sys, "argv", ["noise.py", str(tmp_path)])
+    with pytest.raises(KeyError, match=name):
+        noise.main()
+    assert capsys.readouterr().out == ""
+
+
+def test_noise_missing_temperature(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    noise_folder(tmp_path)
+    monkeypatch.setattr(sys, "argv", ["noise.py", str(tmp_path)])
+    with pytest.raises(KeyError, match="SIGNOFF_TEMP"):
+        noise.main()
+    assert capsys.readouterr().out == ""
+
+
+def test_noise_missing_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(sys, "argv", ["noise.py", str(tmp_path)])
+    with pytest.raises(ValueError, match=r"noise_values\.txt"):
+        noise.main()
+    assert capsys.readouterr().out == ""
