@@ -1,93 +1,124 @@
 * lo_buffer
 
 .subckt lo_buffer_inverter in out vdd vss
-xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum devices, static load
+xpull_up out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpull_down out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends lo_buffer_inverter
 
 .subckt lo_buffer in_p in_n out_p out_n vgate ibias t3 t2 t1 t0 vdd vss
 
-* tail mirror, 5 uA/um at l=1 in every tail
-xmref ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* mirror reference, 5 uA/um at l=1 in every tail
+xmirror ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
-* input common mode: replica of one input device over a replica of its tail
-xmcms pbias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmcps vcm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmcmp vcm vcm vcm_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcmt vcm_tail vcm_tail vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccm vss vcm sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* gate bias from a replica stack
+* 40 uA into the stack charges the coupling caps within about 20 ns of power-up
+xcm_sink cm_mirror ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wide pmos, so the source keeps 0.2 V at ss, -40 C and 1.71 V
+xcm_load cm_mirror cm_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xcm_source cm_bias cm_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+* same current density as the first pair, a third of the tail density below it
+xcm_pair cm_bias cm_bias cm_tail vss sky130_fd_pr__nfet_01v8_lvt w=2.24 l=0.25 nf=1 ad=0.6496 as=0.6496 pd=5.06 ps=5.06
+xcm_tail cm_tail cm_tail vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
 
-* input coupling, 300 fF with the bottom plate on the pin
-xcip gate_p in_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcin gate_n in_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xrip vcm gate_p vss sky130_fd_pr__res_high_po w=0.35 l=52.7
-xrin vcm gate_n vss sky130_fd_pr__res_high_po w=0.35 l=52.7
+* input coupling
+* 300 fF with the bottom plate on the pin, 20 kohm to the bias (corner near 25 MHz)
+xcin_p gate1_p in_p sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xcin_n gate1_n in_n sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xrin_p cm_bias gate1_p vss sky130_fd_pr__res_high_po w=0.35 l=20.5
+xrin_n cm_bias gate1_n vss sky130_fd_pr__res_high_po w=0.35 l=20.5
 
-* first stage, 2 x 100 uA, gate area held down by the input capacitance limit
-xm1a o1n gate_p tail1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xm1b o1p gate_n tail1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmt1 tail1 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-* 3 kohm, wide for head and body matching
-xr1p vdd o1p vss sky130_fd_pr__res_high_po w=2.85 l=25
-xr1n vdd o1n vss sky130_fd_pr__res_high_po w=2.85 l=25
+* first stage
+* The pair area is capped by the input load, so its offset is large. The
+* stage is degenerated to stay linear at 200 mV, and the interstage coupling
+* then removes most of that offset. The trim therefore sits on the second stage.
+xpair1_p stage1_n gate1_p source1_p vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.25 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
+xpair1_n stage1_p gate1_n source1_n vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.25 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
+* split tails, 250 uA each
+xtail1_p source1_p ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xtail1_n source1_n ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+* 510 ohm, also bootstraps part of the gate-source capacitance
+xdegen1 source1_p source1_n vss sky130_fd_pr__res_high_po w=1.41 l=1
+* 3.5 fF cross-coupled, about one gate-drain overlap
+xneut1_p stage1_p gate1_p sky130_fd_pr__cap_mim_m3_1 w=1.17 l=1.17
+xneut1_n stage1_n gate1_n sky130_fd_pr__cap_mim_m3_1 w=1.17 l=1.17
+* 2.4 kohm, gain near 2.5 with the pole above 1 GHz
+xload1_p vdd stage1_p vss sky130_fd_pr__res_high_po w=2.85 l=19.8
+xload1_n vdd stage1_n vss sky130_fd_pr__res_high_po w=2.85 l=19.8
 
-* trim cells, unit 0.6 uA, steered into o1n when the bit is high
-xmu0 c0 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmu1a c1 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmu1b c1 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmu2a c2 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmu2b c2 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmu2c c2 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmu2d c2 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmu3a c3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmu3b c3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmu3c c3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmu3d c3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmu3e c3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmu3f c3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmu3g c3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmu3h c3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmuf cf ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* interstage coupling, 500 fF and 20 kohm
+xc12_p gate2_p stage1_p sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xc12_n gate2_n stage1_n sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xr12_p cm_bias gate2_p vss sky130_fd_pr__res_high_po w=0.35 l=20.5
+xr12_n cm_bias gate2_n vss sky130_fd_pr__res_high_po w=0.35 l=20.5
+
+* second stage
+* 16 um2 a device sets most of the remaining offset, 2 x 150 uA
+xpair2_p stage2_n gate2_p tail2 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xpair2_n stage2_p gate2_n tail2 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xtail2 tail2 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+* 6.5 fF cross-coupled
+xneut2_p stage2_p gate2_p sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65
+xneut2_n stage2_n gate2_n sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65
+* 1.8 kohm, wide for matching
+xload2_p vdd stage2_p vss sky130_fd_pr__res_high_po w=2.85 l=14.5
+xload2_n vdd stage2_n vss sky130_fd_pr__res_high_po w=2.85 l=14.5
+
+* trim cells
+* 1.9 uA unit, about 1 mV at the pins per code
+xunit0 cell0 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit1_a cell1 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit1_b cell1 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit2_a cell2 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit2_b cell2 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit2_c cell2 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit2_d cell2 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit3_a cell3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit3_b cell3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit3_c cell3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit3_d cell3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit3_e cell3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit3_f cell3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit3_g cell3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit3_h cell3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit_fixed cell_fixed ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * trim switches
-xms0n o1n b0 c0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xms0p o1p b0_b c0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xms1n o1n b1 c1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xms1p o1p b1_b c1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xms2n o1n b2 c2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xms2p o1p b2_b c2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xms3n o1n b3 c3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xms3p o1p b3_b c3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsf o1p vdd cf vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* A high bit steers its cells into stage2_n, which lengthens the time with
+* out_p above out_n. The fixed unit on stage2_p centres code 8.
+xsteer0_n stage2_n bit0 cell0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsteer0_p stage2_p bit0_b cell0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsteer1_n stage2_n bit1 cell1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsteer1_p stage2_p bit1_b cell1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsteer2_n stage2_n bit2 cell2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsteer2_p stage2_p bit2_b cell2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsteer3_n stage2_n bit3 cell3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsteer3_p stage2_p bit3_b cell3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsteer_fixed stage2_p vdd cell_fixed vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* trim pins buffered on vdd
-xi0a t0 b0_b vdd vss lo_buffer_inverter
-xi0b b0_b b0 vdd vss lo_buffer_inverter
-xi1a t1 b1_b vdd vss lo_buffer_inverter
-xi1b b1_b b1 vdd vss lo_buffer_inverter
-xi2a t2 b2_b vdd vss lo_buffer_inverter
-xi2b b2_b b2 vdd vss lo_buffer_inverter
-xi3a t3 b3_b vdd vss lo_buffer_inverter
-xi3b b3_b b3 vdd vss lo_buffer_inverter
+* trim pins, buffered on vdd
+xbuffer0_a t0 bit0_b vdd vss lo_buffer_inverter
+xbuffer0_b bit0_b bit0 vdd vss lo_buffer_inverter
+xbuffer1_a t1 bit1_b vdd vss lo_buffer_inverter
+xbuffer1_b bit1_b bit1 vdd vss lo_buffer_inverter
+xbuffer2_a t2 bit2_b vdd vss lo_buffer_inverter
+xbuffer2_b bit2_b bit2 vdd vss lo_buffer_inverter
+xbuffer3_a t3 bit3_b vdd vss lo_buffer_inverter
+xbuffer3_b bit3_b bit3 vdd vss lo_buffer_inverter
 
-* second stage, 2 x 150 uA
-xm2a o2n o1p tail2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm2b o2p o1n tail2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmt2 tail2 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-xr2p vdd o2p vss sky130_fd_pr__res_high_po w=2.85 l=14.5
-xr2n vdd o2n vss sky130_fd_pr__res_high_po w=2.85 l=14.5
+* output stage
+* 2 x 350 uA, fully switched by the second stage
+xpair3_p drive_n stage2_p tail3 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.3 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xpair3_n drive_p stage2_n tail3 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.3 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xtail3 tail3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=140 l=1 nf=28 ad=20.3 as=21.75 pd=148.12 ps=158.7
+* 800 ohm, 0.55 V differential into about 120 fF a side
+xload3_p vdd drive_p vss sky130_fd_pr__res_high_po w=5.73 l=12.8
+xload3_n vdd drive_n vss sky130_fd_pr__res_high_po w=5.73 l=12.8
 
-* output stage, 2 x 350 uA into 800 ohm
-xm3a o3n o2p tail3 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xm3b o3p o2n tail3 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xmt3 tail3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=140 l=1 nf=28 ad=20.3 as=21.75 pd=148.12 ps=158.7
-xr3p vdd o3p vss sky130_fd_pr__res_high_po w=5.73 l=12.8
-xr3n vdd o3n vss sky130_fd_pr__res_high_po w=5.73 l=12.8
-
-* output coupling, 1 pF with the bottom plate on the drain, 20 kohm to vgate
-xcop out_p o3p sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcon out_n o3n sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xrop vgate out_p vss sky130_fd_pr__res_high_po w=0.35 l=20.5
-xron vgate out_n vss sky130_fd_pr__res_high_po w=0.35 l=20.5
+* output coupling
+* 1 pF with the bottom plate on the drain, 10 kohm to vgate (corner near 15 MHz)
+xcout_p out_p drive_p sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcout_n out_n drive_n sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xrout_p vgate out_p vss sky130_fd_pr__res_high_po w=0.35 l=9.8
+xrout_n vgate out_n vss sky130_fd_pr__res_high_po w=0.35 l=9.8
 .ends lo_buffer
