@@ -12,7 +12,7 @@ xpull_down out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12
 xmirror ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * gate bias from a replica stack
-* 40 uA into the stack charges the coupling caps within about 20 ns of power-up
+* about 35 uA into the stack charges the coupling caps within 20 ns of power-up
 xcm_sink cm_mirror ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * wide pmos, so the source keeps 0.2 V at ss, -40 C and 1.71 V
 xcm_load cm_mirror cm_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
@@ -29,9 +29,9 @@ xrin_p cm_bias gate1_p vss sky130_fd_pr__res_high_po w=0.35 l=20.5
 xrin_n cm_bias gate1_n vss sky130_fd_pr__res_high_po w=0.35 l=20.5
 
 * first stage
-* The pair area is capped by the input load, so its offset is large. The
-* stage is degenerated to stay linear at 200 mV, and the interstage coupling
-* then removes most of that offset. The trim therefore sits on the second stage.
+* the pair area is capped by the 30 fF input load, so its offset is large.
+* the stage is degenerated to stay linear at 200 mV, and the interstage coupling
+* then removes most of that offset, so the trim sits on the second stage.
 xpair1_p stage1_n gate1_p source1_p vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.25 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
 xpair1_n stage1_p gate1_n source1_n vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.25 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
 * split tails, 250 uA each
@@ -42,7 +42,7 @@ xdegen1 source1_p source1_n vss sky130_fd_pr__res_high_po w=1.41 l=1
 * 3.5 fF cross-coupled, about one gate-drain overlap
 xneut1_p stage1_p gate1_p sky130_fd_pr__cap_mim_m3_1 w=1.17 l=1.17
 xneut1_n stage1_n gate1_n sky130_fd_pr__cap_mim_m3_1 w=1.17 l=1.17
-* 2.4 kohm, gain near 2.5 with the pole above 1 GHz
+* 2.4 kohm, gain near 2.5 with the pole near 1.2 GHz
 xload1_p vdd stage1_p vss sky130_fd_pr__res_high_po w=2.85 l=19.8
 xload1_n vdd stage1_n vss sky130_fd_pr__res_high_po w=2.85 l=19.8
 
@@ -65,7 +65,7 @@ xload2_p vdd stage2_p vss sky130_fd_pr__res_high_po w=2.85 l=14.5
 xload2_n vdd stage2_n vss sky130_fd_pr__res_high_po w=2.85 l=14.5
 
 * trim cells
-* 1.9 uA unit, about 1 mV at the pins per code
+* 1.75 uA unit, about 1 mV at the pins per code at 500 MHz
 xunit0 cell0 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xunit1_a cell1 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xunit1_b cell1 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -84,8 +84,8 @@ xunit3_h cell3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3.2 nf=1 ad=0.29 
 xunit_fixed cell_fixed ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * trim switches
-* A high bit steers its cells into stage2_n, which lengthens the time with
-* out_p above out_n. The fixed unit on stage2_p centres code 8.
+* a high bit steers its cells into stage2_n, which lengthens the time with
+* out_p above out_n. the fixed unit on stage2_p centres code 8.
 xsteer0_n stage2_n bit0 cell0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsteer0_p stage2_p bit0_b cell0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsteer1_n stage2_n bit1 cell1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

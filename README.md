@@ -26,7 +26,7 @@ Each channel's transconductor current is commutated by a lower quad at one LO ph
 | switch_quad | cells/switch_quad.spice | four nfet_01v8_lvt switches, used for both levels |
 | mixer_core | cells/mixer_core.spice | both gm_stage, four switch_quad, 1.2 kohm res_high_po loads, 0.5 pF output capacitors |
 | lo_network | cells/lo_network.spice | two RC-CR splits, each followed by a polyphase stage, giving four differential phases 45 degrees apart |
-| lo_buffer | cells/lo_buffer.spice | AC-coupled limiting stages with res_high_po loads, 4-bit binary trim DAC on the first pair, AC-coupled output at the quad gate level |
+| lo_buffer | cells/lo_buffer.spice | three limiting stages with res_high_po loads, the first degenerated and AC-coupled to the second, 4-bit binary trim DAC on the second pair, AC-coupled output at the quad gate level |
 | bias_mirror | cells/bias_mirror.spice | mirrors from ibias, gm and half-current switch replicas for the gate levels, V/R replica for the buffer tails |
 | mixer_top | cells/mixer_top.spice | the blocks wired, with estimated wire loads |
 
