@@ -43,12 +43,16 @@ def _columns_to_vectors(path, names, columns):
     return waves
 
 
-def read_waveforms(path):
+def _read_lines(path):
     try:
         with open(path) as handle:
-            lines = handle.read().splitlines()
+            return handle.read().splitlines()
     except (OSError, UnicodeDecodeError) as error:
         raise ValueError(f"{path}: cannot read ({error})") from None
+
+
+def read_waveforms(path):
+    lines = _read_lines(path)
 
     rows = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
     if not rows:
@@ -68,11 +72,7 @@ def read_waveforms(path):
 
 
 def read_values(path):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise ValueError(f"{path}: cannot read ({error})") from None
+    lines = _read_lines(path)
 
     values = {}
     for line_number, line in enumerate(lines, 1):

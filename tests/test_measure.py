@@ -96,34 +96,16 @@ def test_missing_header(tmp_path):
         measure.read_waveforms(write(tmp_path, " 0.0  1.4\n 1e-12  1.5\n"))
 
 
-def test_garbled_row(tmp_path):
-    text = NGSPICE_TEXT.replace("1.40100000e+00", "1.401OO000e+00")
-    with pytest.raises(ValueError, match=r"wave\.dat:3: not a number"):
-        measure.read_waveforms(write(tmp_path, text))
-
-
-def test_ragged_row(tmp_path):
-    text = NGSPICE_TEXT.replace("-2.16900000e-03", "")
-    with pytest.raises(ValueError, match=r"wave\.dat:3: expected 3 fields, found 2"):
-        measure.read_waveforms(write(tmp_path, text))
-
-
-def test_nan_field(tmp_path):
-    text = NGSPICE_TEXT.replace("1.40200000e+00", "nan")
-    with pytest.raises(ValueError, match=r"wave\.dat:4: non-finite"):
-        measure.read_waveforms(write(tmp_path, text))
-
-
-def test_decreasing_time(tmp_path):
-    text = NGSPICE_TEXT.replace("3.00000000e-12", "0.50000000e-12")
-    with pytest.raises(ValueError, match=r"wave\.dat:4: time does not increase"):
-        measure.read_waveforms(write(tmp_path, text))
-
-
-def test_repeated_time(tmp_path):
-    text = NGSPICE_TEXT.replace("3.00000000e-12", "1.00000000e-12")
-    with pytest.raises(ValueError, match=r"wave\.dat:4: time does not increase"):
-        measure.read_waveforms(write(tmp_path, text))
+@pytest.mark.parametrize("old, new, message", [
+    ("1.40100000e+00", "1.401OO000e+00", r"wave\.dat:3: not a number"),
+    ("-2.16900000e-03", "", r"wave\.dat:3: expected 3 fields, found 2"),
+    ("1.40200000e+00", "nan", r"wave\.dat:4: non-finite"),
+    ("3.00000000e-12", "0.50000000e-12", r"wave\.dat:4: time does not increase"),
+    ("3.00000000e-12", "1.00000000e-12", r"wave\.dat:4: time does not increase"),
+], ids=["garbled", "ragged", "nan", "decreasing_time", "repeated_time"])
+def test_bad_record(tmp_path, old, new, message):
+    with pytest.raises(ValueError, match=message):
+        measure.read_waveforms(write(tmp_path, NGSPICE_TEXT.replace(old, new)))
 
 
 def test_missing_vector_names_the_others():

@@ -39,9 +39,35 @@ Each channel's transconductor current is commutated by a lower quad at one LO ph
 | lo_p, lo_n | input | DC path to the source | LO, 500 MHz to 1 GHz, 4 dBm available from 50 ohm |
 | ibias | input | about 0.65 V | 50 uA sunk into the macro |
 | trim_i3..trim_i0, trim_q3..trim_q0 | input | CMOS, static | threshold trim of the I and Q lower-level buffers, code 8 is mid scale |
-| bb_i_p, bb_i_n, bb_q_p, bb_q_n | output | see results | baseband into the filter load (20 kohm across each pair, 1 pF to vss on each output) |
+| bb_i_p, bb_i_n, bb_q_p, bb_q_n | output | common mode 1.34 to 1.55 V | baseband into the filter load (20 kohm across each pair, 1 pF to vss on each output) |
 
-RESULTS_PLACEHOLDER
+## Results
+
+Every figure below comes from one `signoff run signoff/mixer.toml` on the circuits of commit d54f4df, simulated as schematics with junction areas and estimated wire loads. The core is not drawn yet, so no figure is from an extracted layout, and the model rows are not built. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high R and C) and ff_hot (ff, 1.89 V, 105 C, low R and C). Rows with mismatch use three fixed-seed samples at each corner, and the worst sample is given.
+
+| figure | limit | tt | worst corner | source |
+|---|---|---|---|---|
+| LO rejection after trim, LO 500 MHz | at least 26 dB | 43.7 dB | 41.9 dB (ss_cold) | schematic |
+| LO rejection after trim, LO 1 GHz | at least 26 dB | 43.3 dB | 41.8 dB (ss_cold) | schematic |
+| LO rejection at code 8, LO 500 MHz | printed | 41.0 dB | 38.4 dB (ss_cold) | schematic |
+| LO rejection at code 8, LO 1 GHz | printed | 38.5 dB | 35.7 dB (ss_cold) | schematic |
+| conversion gain, RF 1.0 GHz | at least 5 dB | 12.0 dB | 10.2 dB (ff_hot) | schematic |
+| conversion gain, RF 2.0 GHz | at least 5 dB | 11.5 dB | 9.7 dB (ff_hot) | schematic |
+| conversion gain, whole macro, RF 1.5 GHz | at least 5 dB | 11.8 dB | 10.0 dB (ff_hot) | schematic |
+| LO phase error, 500 MHz to 1 GHz | at most 4 deg | 2.5 deg | 3.1 deg (ff_hot) | schematic |
+| supply-tone rejection, 1 MHz | at least 35 dB | 49.5 dB | 45.9 dB (ss_cold) | schematic |
+| supply-tone rejection, 10 MHz | at least 35 dB | 49.7 dB | 46.1 dB (ss_cold) | schematic |
+| supply current, LO at 1 GHz | at most 17 mA | 9.1 mA | tt only | schematic |
+| output common mode | 1.3 to 1.6 V | 1.43 V | 1.34 V (ss_cold), 1.55 V (ff_hot) | schematic |
+| stack margin over vdsat | at least 0 mV | 99 mV | 56 mV (ss_cold) | schematic |
+| DSB noise figure, estimate from .noise | stretch, at most 14 dB | 16.3 dB | 17.0 dB (ff_hot) | schematic, estimate |
+| IIP3, RF 2 GHz | at least -10 dBm | not built | | model |
+| model against transistors, gain | at most 1 dB | not built | | model |
+| trim code against the model's optimum | at most 1 code | not built | | model |
+
+The noise figure is an estimate, because ngspice has no periodic noise analysis. The noise bench holds both quads in one switching state with the gate levels from bias_mirror, leaves the LO buffers out, adds the thermal noise of the res_high_po loads and degeneration by hand (the kit's model of that resistor is noiseless), and scales by pi^2/8 for square-wave commutation.
+
+The open items, each with its reason, are in signoff/pending.
 
 ## Running
 
