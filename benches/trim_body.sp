@@ -2,7 +2,8 @@
 .param flo=500e6 mode=0
 .param ti3=1 ti2=0 ti1=0 ti0=0 tq3=1 tq2=0 tq1=0 tq0=0
 .param arf=14.142m alo=0.5
-.param beat=10e6 fif=10e6 search_if=20e6 settle=40n
+.param beat=10e6 fif=10e6 search_if=20e6
+.param settle=40n tone0_on=20n tone90_on=50n tone_off=80n wanted_on=110n
 
 * supply and bias
 vdd vdd 0 {vdd}
@@ -19,9 +20,9 @@ rlon lo_source_n lo_n 25
 * mode 1 is the figure record: tone off, lo tone at 0 and 90 degrees, tone off again, wanted tone
 brf rf_tone 0 v = {arf} * (
 + (1 - {mode}) * (sin(2*pi*({flo}+{beat})*time) + sin(2*pi*(2*{flo}+{search_if})*time))
-+ + {mode} * (u(time-{settle}-20n) * u({settle}+50n-time) * sin(2*pi*{flo}*time)
-+ + u(time-{settle}-50n) * u({settle}+80n-time) * cos(2*pi*{flo}*time)
-+ + u(time-{settle}-110n) * sin(2*pi*(2*{flo}+{fif})*time)))
++ + {mode} * (u(time-{settle}-{tone0_on}) * u({settle}+{tone90_on}-time) * sin(2*pi*{flo}*time)
++ + u(time-{settle}-{tone90_on}) * u({settle}+{tone_off}-time) * cos(2*pi*{flo}*time)
++ + u(time-{settle}-{wanted_on}) * sin(2*pi*(2*{flo}+{fif})*time)))
 erfp rf_source_p 0 rf_tone 0 1
 erfn rf_source_n 0 rf_tone 0 -1
 rrfp rf_source_p rf_p 50

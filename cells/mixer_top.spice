@@ -16,7 +16,7 @@ xbuf135 ph135_p ph135_n lo135_p lo135_n vg_hi ibuf135 vdd vss vss vss vdd vss lo
 xcore rf_p rf_n lo0_p lo0_n lo45_p lo45_n lo90_p lo90_n lo135_p lo135_n
 + bb_i_p bb_i_n bb_q_p bb_q_n itail_i itail_q ibleed_i ibleed_q vg_gm vdd vss mixer_core
 
-* estimated wire loads, from the floorplan's run lengths at about 0.2 fF/um
+* estimated wire loads, about 0.2 fF/um over the expected run lengths
 cw_rf_p rf_p vss 30f
 cw_rf_n rf_n vss 30f
 cw_ph0_p ph0_p vss 10f

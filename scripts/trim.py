@@ -17,7 +17,7 @@ SETTLE = 40e-9
 BUFFERS = ("lo0", "lo45", "lo90", "lo135")
 SAVED = ["bb_i_p", "bb_i_n", "bb_q_p", "bb_q_n"] + [f"xdut.{buffer}_{side}" for buffer in BUFFERS for side in "pn"]
 
-# figure record segments after the settling time, from the bench's rf source
+# figure record windows after the settling time; each tone switches at the end of the window before it
 OFF_BEFORE = (0, 20e-9)
 TONE_0 = (30e-9, 50e-9)
 TONE_90 = (60e-9, 80e-9)
@@ -33,12 +33,18 @@ def code_parameters(code_i, code_q):
     return bits
 
 
+def timing_parameters():
+    switching = {"tone0_on": OFF_BEFORE[1], "tone90_on": TONE_0[1], "tone_off": TONE_90[1], "wanted_on": OFF_AFTER[1]}
+    parameters = {"settle": SETTLE, "beat": BEAT, "fif": INTERMEDIATE, "search_if": SEARCH_INTERMEDIATE, **switching}
+    return [f"{name}={value:.6g}" for name, value in parameters.items()]
+
+
 def run_deck(folder, name, transients):
     lines = [f"* trim {name}", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {ROOT}/cells/mixer_top.spice", f".include {ROOT}/benches/trim_body.sp", ".option num_threads=1",
              ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
     for record, parameters, stop in transients:
-        lines += [f"alterparam {parameter}" for parameter in parameters]
+        lines += [f"alterparam {parameter}" for parameter in parameters + timing_parameters()]
         lines += ["reset", f"tran 10p {stop * 1e9:.0f}n 0 10p",
                   f"wrdata {record} " + " ".join(f"v({net})" for net in SAVED)]
     lines += [".endc", ".end"]
@@ -48,8 +54,8 @@ def run_deck(folder, name, transients):
     log = folder / f"trim_{name}.log"
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if result.returncode != 0 or "error" in text.lower().replace("reltol", ""):
+    errors = [line for line in log.read_text().splitlines() if "error" in line.lower()]
+    if result.returncode != 0 or errors:
         raise SystemExit(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
     return [measure.read_waveforms(folder / record) for record, _, _ in transients]
 
