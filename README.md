@@ -43,24 +43,24 @@ Each channel's transconductor current is commutated by a lower quad at one LO ph
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/mixer.toml` on the circuits of commit d54f4df, simulated as schematics with junction areas and estimated wire loads. The core is not drawn yet, so no figure is from an extracted layout, and the model rows are not built. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high R and C) and ff_hot (ff, 1.89 V, 105 C, low R and C). Rows with mismatch use three fixed-seed samples at each corner, and the worst sample is given.
+Every figure below comes from one `signoff run signoff/mixer.toml` on the circuits of commit 035fbf4, simulated as schematics with junction areas and estimated wire loads. The core is not drawn yet, so no figure is from an extracted layout, and the model rows are not built. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high R and C) and ff_hot (ff, 1.89 V, 105 C, low R and C). Rows with mismatch use three fixed-seed samples at each corner, and the worst sample is given.
 
 | figure | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| LO rejection after trim, LO 500 MHz | at least 26 dB | 43.7 dB | 41.9 dB (ss_cold) | schematic |
-| LO rejection after trim, LO 1 GHz | at least 26 dB | 43.3 dB | 41.8 dB (ss_cold) | schematic |
-| LO rejection at code 8, LO 500 MHz | printed | 41.0 dB | 38.4 dB (ss_cold) | schematic |
-| LO rejection at code 8, LO 1 GHz | printed | 38.5 dB | 35.7 dB (ss_cold) | schematic |
+| LO rejection after trim, LO 500 MHz | at least 26 dB | 43.8 dB | 41.8 dB (ss_cold) | schematic |
+| LO rejection after trim, LO 1 GHz | at least 26 dB | 43.3 dB | 41.5 dB (ss_cold) | schematic |
+| LO rejection at code 8, LO 500 MHz | printed | 41.2 dB | 38.6 dB (ss_cold) | schematic |
+| LO rejection at code 8, LO 1 GHz | printed | 38.7 dB | 35.9 dB (ss_cold) | schematic |
 | conversion gain, RF 1.0 GHz | at least 5 dB | 12.0 dB | 10.2 dB (ff_hot) | schematic |
-| conversion gain, RF 2.0 GHz | at least 5 dB | 11.5 dB | 9.7 dB (ff_hot) | schematic |
+| conversion gain, RF 2.0 GHz | at least 5 dB | 11.4 dB | 9.6 dB (ff_hot) | schematic |
 | conversion gain, whole macro, RF 1.5 GHz | at least 5 dB | 11.8 dB | 10.0 dB (ff_hot) | schematic |
 | LO phase error, 500 MHz to 1 GHz | at most 4 deg | 2.5 deg | 3.1 deg (ff_hot) | schematic |
-| supply-tone rejection, 1 MHz | at least 35 dB | 49.5 dB | 45.9 dB (ss_cold) | schematic |
-| supply-tone rejection, 10 MHz | at least 35 dB | 49.7 dB | 46.1 dB (ss_cold) | schematic |
+| supply-tone rejection, 1 MHz | at least 35 dB | 50.2 dB | 46.0 dB (ss_cold) | schematic |
+| supply-tone rejection, 10 MHz | at least 35 dB | 50.5 dB | 46.2 dB (ss_cold) | schematic |
 | supply current, LO at 1 GHz | at most 17 mA | 9.1 mA | tt only | schematic |
 | output common mode | 1.3 to 1.6 V | 1.43 V | 1.34 V (ss_cold), 1.55 V (ff_hot) | schematic |
-| stack margin over vdsat | at least 0 mV | 99 mV | 56 mV (ss_cold) | schematic |
-| DSB noise figure, estimate from .noise | stretch, at most 14 dB | 16.3 dB | 17.0 dB (ff_hot) | schematic, estimate |
+| stack margin over vdsat | at least 0 mV | 102 mV | 58 mV (ss_cold) | schematic |
+| DSB noise figure, estimate from .noise | stretch, at most 14 dB | 16.4 dB | 17.0 dB (ff_hot) | schematic, estimate |
 | IIP3, RF 2 GHz | at least -10 dBm | not built | | model |
 | model against transistors, gain | at most 1 dB | not built | | model |
 | trim code against the model's optimum | at most 1 code | not built | | model |
@@ -78,10 +78,10 @@ make top     # the main bench, the whole macro downconverting 1.5 GHz at tt
 make test    # the unit tests of the measurement scripts, then signoff run on signoff/mixer.toml
 ```
 
-`make trim-resolution` runs the trim bench at tt with mismatch off, the bench's own floor for LO rejection. The benches are plain ngspice decks in benches/, with their measurement in scripts/ (Python with NumPy).
+`make trim-resolution` runs the trim bench at tt with mismatch off, the bench's own floor for LO rejection (recorded in doc/trim_resolution.rst). The benches are plain ngspice decks in benches/, with their measurement in scripts/ (Python with NumPy). Three block benches stand outside the sign-off configuration and run with plain ngspice from benches/ (`ngspice -b lo_network_ac.sp`, `lo_buffer_tran.sp`, `lo_buffer_trim.sp`). Design failures met on the way, with their causes and fixes, are in doc/failures/.
 
 ## Sign-off
 
-The project is judged by `signoff`, a sign-off command installed on the machine (`signoff help`), which the project needs and does not contain. `signoff run signoff/mixer.toml` simulates every bench at the corners of the specification, with fixed-seed mismatch where a row asks for it, and holds each figure to the limits in signoff/mixer.limits.toml, an unchanged copy of the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows or parts are still open the verdict is SIGNOFF OPEN, and signoff/pending lists each open item with its reason. CI (.ci/run) installs what it needs, prints that list and runs `make test`.
+The project is judged by `signoff`, a sign-off command installed on the machine (`signoff help`), which the project needs and does not contain. `signoff run signoff/mixer.toml` simulates every bench at the corners of the specification, with fixed-seed mismatch where a row asks for it, and holds each figure to the limits in signoff/mixer.limits.toml, an unchanged copy of the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows or parts are still open the verdict is SIGNOFF OPEN, and signoff/pending lists each open item with its reason. CI (.ci/run) installs what it needs, prints that list and runs `make test`. A whole run from a fresh clone took 11.5 to 13 minutes on eight cores, 87 to 101 core-minutes of which the trim bench's nine runs take about half, so about 45 minutes on two cores.
 
 Tools: ngspice, Python 3 with NumPy and pytest, GNU make and signoff.
