@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 import measure
-from baseband import CHANNELS, differential, run_folder
+from baseband import CHANNELS, differential, if_window, run_folder
 
 ROOT = Path(__file__).resolve().parent.parent
 LO_FREQUENCIES = {"500m": 500e6, "1g": 1e9}
@@ -121,11 +121,9 @@ def rejection(waves, channel, lo):
     output = differential(waves, f"bb_{channel}_p", f"bb_{channel}_n")
 
     def level(segment):
-        start, stop = SETTLE + segment[0], SETTLE + segment[1]
-        periods = (stop - start) * lo
-        if abs(periods - round(periods)) > 1e-6 * periods:
-            raise ValueError(f"segment of {stop - start:.6g} s holds {periods:.6g} lo periods")
-        measure.whole_periods(time, start, 1 / lo, round(periods))
+        length = segment[1] - segment[0]
+        start, stop = if_window(SETTLE + segment[0], (lo,), length)
+        measure.whole_periods(time, start, 1 / lo, round(length * lo))
         return measure.mean(time, output, start, stop)
 
     # the tone-off level is taken on both sides of the tones, so a slow drift of the outputs cancels
