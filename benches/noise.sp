@@ -40,13 +40,19 @@ cfilter_in bb_i_n 0 1p
 cfilter_qp bb_q_p 0 1p
 cfilter_qn bb_q_n 0 1p
 
+* copies of a degeneration resistor and a load for their values, because the extracted core
+* has no device names to ask
+vcopy copy 0 0
+xcopy_degeneration copy 0 0 sky130_fd_pr__res_high_po w=5.73 l=1
+xcopy_load copy 0 0 sky130_fd_pr__res_high_po w=2.85 l=9.4
+
 * probe current for the load resistors' noise transfer
 iprobe 0 bb_i_p dc 0 ac 0
 
 .control
 op
-let degeneration_ohm = 1 / (1 / (@r.xcore.xgm_i.xrd1.rhead[resistance] + @r.xcore.xgm_i.xrd1.rbody[resistance]) + 1 / (@r.xcore.xgm_i.xrd2.rhead[resistance] + @r.xcore.xgm_i.xrd2.rbody[resistance]))
-let load_ohm = @r.xcore.xrl_ip.rhead[resistance] + @r.xcore.xrl_ip.rbody[resistance]
+let degeneration_ohm = (@r.xcopy_degeneration.rhead[resistance] + @r.xcopy_degeneration.rbody[resistance]) / 2
+let load_ohm = @r.xcopy_load.rhead[resistance] + @r.xcopy_load.rbody[resistance]
 print degeneration_ohm load_ohm > noise_values.txt
 
 * device noise at the output, res_high_po being noiseless in the kit's model

@@ -37,7 +37,14 @@ cfilter_qn bb_q_n 0 1p
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
+alterparam flo=500e6
+reset
 tran 20p 1.1u 0 20p
-wrdata supply_tone.txt v(vdd) v(bb_i_p) v(bb_i_n) v(bb_q_p) v(bb_q_n)
+wrdata supply_tone_500e6.txt v(vdd) v(bb_i_p) v(bb_i_n) v(bb_q_p) v(bb_q_n)
+
+alterparam flo=1e9
+reset
+tran 20p 1.1u 0 20p
+wrdata supply_tone_1e9.txt v(vdd) v(bb_i_p) v(bb_i_n) v(bb_q_p) v(bb_q_n)
 .endc
 .end

@@ -35,11 +35,34 @@ cfilter_in bb_i_n 0 1p
 cfilter_qp bb_q_p 0 1p
 cfilter_qn bb_q_n 0 1p
 
+* saturation voltage probes: a copy of each device at the same terminal voltages, because
+* the extracted core has no device names to ask; copies of gm_stage xm1 and switch_quad xm1
+.subckt vdsat_gm drain gate source
+edrain d 0 drain 0 1
+egate g 0 gate 0 1
+esource s 0 source 0 1
+xcopy d g s 0 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+.ends vdsat_gm
+.subckt vdsat_switch drain gate source
+edrain d 0 drain 0 1
+egate g 0 gate 0 1
+esource s 0 source 0 1
+xcopy d g s 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+.ends vdsat_switch
+xvdsat_gm_i_1 xdut.xcore.gm_i_p xdut.xcore.gate_i_p xdut.xcore.source_i_p vdsat_gm
+xvdsat_gm_i_2 xdut.xcore.gm_i_n xdut.xcore.gate_i_n xdut.xcore.source_i_n vdsat_gm
+xvdsat_gm_q_1 xdut.xcore.gm_q_p xdut.xcore.gate_q_p xdut.xcore.source_q_p vdsat_gm
+xvdsat_gm_q_2 xdut.xcore.gm_q_n xdut.xcore.gate_q_n xdut.xcore.source_q_n vdsat_gm
+xvdsat_lower_i xdut.xcore.mid_i_p xdut.lo0_p xdut.xcore.gm_i_p vdsat_switch
+xvdsat_upper_i bb_i_p xdut.lo90_p xdut.xcore.mid_i_p vdsat_switch
+xvdsat_lower_q xdut.xcore.mid_q_p xdut.lo45_p xdut.xcore.gm_q_p vdsat_switch
+xvdsat_upper_q bb_q_p xdut.lo135_p xdut.xcore.mid_q_p vdsat_switch
+
 .save v(rf_p) v(rf_n) v(bb_i_p) v(bb_i_n) v(bb_q_p) v(bb_q_n)
 .save v(xdut.xcore.gm_i_p) v(xdut.xcore.gm_i_n) v(xdut.xcore.mid_i_p) v(xdut.xcore.mid_i_n)
 .save v(xdut.xcore.gm_q_p) v(xdut.xcore.gm_q_n) v(xdut.xcore.mid_q_p) v(xdut.xcore.mid_q_n)
-.save v(xdut.xcore.xgm_i.source_p) v(xdut.xcore.xgm_i.source_n)
-.save v(xdut.xcore.xgm_q.source_p) v(xdut.xcore.xgm_q.source_n)
+.save v(xdut.xcore.source_i_p) v(xdut.xcore.source_i_n)
+.save v(xdut.xcore.source_q_p) v(xdut.xcore.source_q_n)
 
 .control
 set wr_singlescale
@@ -48,20 +71,20 @@ set numdgt=12
 
 * saturation voltages at the crossing point
 op
-let vdsat_gm_i_1 = @m.xdut.xcore.xgm_i.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let vdsat_gm_i_2 = @m.xdut.xcore.xgm_i.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let vdsat_lower_i = @m.xdut.xcore.xlower_i.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let vdsat_upper_i = @m.xdut.xcore.xupper_i.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let vdsat_gm_q_1 = @m.xdut.xcore.xgm_q.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let vdsat_gm_q_2 = @m.xdut.xcore.xgm_q.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let vdsat_lower_q = @m.xdut.xcore.xlower_q.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let vdsat_upper_q = @m.xdut.xcore.xupper_q.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let vdsat_gm_i_1 = @m.xvdsat_gm_i_1.xcopy.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let vdsat_gm_i_2 = @m.xvdsat_gm_i_2.xcopy.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let vdsat_lower_i = @m.xvdsat_lower_i.xcopy.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let vdsat_upper_i = @m.xvdsat_upper_i.xcopy.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let vdsat_gm_q_1 = @m.xvdsat_gm_q_1.xcopy.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let vdsat_gm_q_2 = @m.xvdsat_gm_q_2.xcopy.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let vdsat_lower_q = @m.xvdsat_lower_q.xcopy.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let vdsat_upper_q = @m.xvdsat_upper_q.xcopy.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let lo_frequency = flo
 let if_frequency = fif
 let rf_frequency = frf
 print lo_frequency if_frequency rf_frequency vdsat_gm_i_1 vdsat_gm_i_2 vdsat_lower_i vdsat_upper_i vdsat_gm_q_1 vdsat_gm_q_2 vdsat_lower_q vdsat_upper_q > top_op.txt
 
 tran 5p 250n 0 5p
-wrdata top.txt v(rf_p) v(rf_n) v(bb_i_p) v(bb_i_n) v(bb_q_p) v(bb_q_n) v(xdut.xcore.gm_i_p) v(xdut.xcore.gm_i_n) v(xdut.xcore.mid_i_p) v(xdut.xcore.mid_i_n) v(xdut.xcore.gm_q_p) v(xdut.xcore.gm_q_n) v(xdut.xcore.mid_q_p) v(xdut.xcore.mid_q_n) v(xdut.xcore.xgm_i.source_p) v(xdut.xcore.xgm_i.source_n) v(xdut.xcore.xgm_q.source_p) v(xdut.xcore.xgm_q.source_n)
+wrdata top.txt v(rf_p) v(rf_n) v(bb_i_p) v(bb_i_n) v(bb_q_p) v(bb_q_n) v(xdut.xcore.gm_i_p) v(xdut.xcore.gm_i_n) v(xdut.xcore.mid_i_p) v(xdut.xcore.mid_i_n) v(xdut.xcore.gm_q_p) v(xdut.xcore.gm_q_n) v(xdut.xcore.mid_q_p) v(xdut.xcore.mid_q_n) v(xdut.xcore.source_i_p) v(xdut.xcore.source_i_n) v(xdut.xcore.source_q_p) v(xdut.xcore.source_q_n)
 .endc
 .end

@@ -1,6 +1,7 @@
 * gm_stage
 
-.subckt gm_stage in_p in_n out_p out_n itail ibleed vg_gm vdd vss
+* gate and source nodes are ports so that benches probe them by one name in the schematic and the extracted core
+.subckt gm_stage in_p in_n out_p out_n itail ibleed vg_gm gate_p gate_n source_p source_n vdd vss
 
 * input coupling, corner near 16 MHz with the bias resistors
 xcp in_p gate_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22

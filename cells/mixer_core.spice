@@ -4,12 +4,12 @@
 + bb_i_p bb_i_n bb_q_p bb_q_n itail_i itail_q ibleed_i ibleed_q vg_gm vdd vss
 
 * i channel: lower quad at 0, upper at 90
-xgm_i rf_p rf_n gm_i_p gm_i_n itail_i ibleed_i vg_gm vdd vss gm_stage
+xgm_i rf_p rf_n gm_i_p gm_i_n itail_i ibleed_i vg_gm gate_i_p gate_i_n source_i_p source_i_n vdd vss gm_stage
 xlower_i gm_i_p gm_i_n lo0_p lo0_n mid_i_p mid_i_n vss switch_quad
 xupper_i mid_i_p mid_i_n lo90_p lo90_n bb_i_p bb_i_n vss switch_quad
 
 * q channel: lower quad at 45, upper at 135
-xgm_q rf_p rf_n gm_q_p gm_q_n itail_q ibleed_q vg_gm vdd vss gm_stage
+xgm_q rf_p rf_n gm_q_p gm_q_n itail_q ibleed_q vg_gm gate_q_p gate_q_n source_q_p source_q_n vdd vss gm_stage
 xlower_q gm_q_p gm_q_n lo45_p lo45_n mid_q_p mid_q_n vss switch_quad
 xupper_q mid_q_p mid_q_n lo135_p lo135_n bb_q_p bb_q_n vss switch_quad
 

@@ -51,7 +51,7 @@ def stack_devices(channel):
     gm_p, gm_n = f"{core}.gm_{channel}_p", f"{core}.gm_{channel}_n"
     mid_p, mid_n = f"{core}.mid_{channel}_p", f"{core}.mid_{channel}_n"
     out_p, out_n = f"bb_{channel}_p", f"bb_{channel}_n"
-    source_p, source_n = f"{core}.xgm_{channel}.source_p", f"{core}.xgm_{channel}.source_n"
+    source_p, source_n = f"{core}.source_{channel}_p", f"{core}.source_{channel}_n"
     devices = [
         (f"gm_{channel}_1", gm_p, source_p, f"vdsat_gm_{channel}_1"),
         (f"gm_{channel}_2", gm_n, source_n, f"vdsat_gm_{channel}_2"),

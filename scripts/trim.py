@@ -10,42 +10,103 @@ ROOT = Path(__file__).resolve().parent.parent
 LO_FREQUENCIES = {"500m": 500e6, "1g": 1e9}
 SEARCH_CODES = (4, 8, 12)
 MID_CODE = 8
-BEAT = 10e6
+BEAT = 20e6
 INTERMEDIATE = 10e6
-SEARCH_INTERMEDIATE = 20e6
-SETTLE = 40e-9
+SEARCH_INTERMEDIATE = 40e6
 BUFFERS = ("lo0", "lo45", "lo90", "lo135")
 SAVED = ["bb_i_p", "bb_i_n", "bb_q_p", "bb_q_n"] + [f"xdut.{buffer}_{side}" for buffer in BUFFERS for side in "pn"]
 
-# figure record windows after the settling time; each tone switches at the end of the window before it
+# production trim conditions
+SEARCH_TEMPERATURE = 27
+SEARCH_SUPPLY = 1.8
+
+# power-up settling, and settling after each code step
+SETTLE = 40e-9
+CODE_SETTLE = 30e-9
+
+# search: one beat period a code
+SEARCH_WINDOW = 1 / BEAT
+
+# record block, times after its start; each tone switches at the end of the window before it
 OFF_BEFORE = (0, 20e-9)
 TONE_0 = (30e-9, 50e-9)
 TONE_90 = (60e-9, 80e-9)
 OFF_AFTER = (90e-9, 110e-9)
-WANTED = (120e-9, 220e-9)
-DUTY_CHECK = (0, 20e-9)
+BLOCK = OFF_AFTER[1]
+WANTED = (10e-9, 110e-9)
+DUTY_WINDOW = 20e-9
 
 
-def code_parameters(code_i, code_q):
-    bits = []
+def code_bits(code_i, code_q, segment):
+    bits = {}
     for prefix, code in (("ti", code_i), ("tq", code_q)):
-        bits += [f"{prefix}{bit}={(code >> bit) & 1}" for bit in range(4)]
+        bits |= {f"{prefix}{bit}_{segment}": (code >> bit) & 1 for bit in range(4)}
     return bits
 
 
-def timing_parameters():
-    switching = {"tone0_on": OFF_BEFORE[1], "tone90_on": TONE_0[1], "tone_off": TONE_90[1], "wanted_on": OFF_AFTER[1]}
-    parameters = {"settle": SETTLE, "beat": BEAT, "fif": INTERMEDIATE, "search_if": SEARCH_INTERMEDIATE, **switching}
-    return [f"{name}={value:.6g}" for name, value in parameters.items()]
+def code_parameters(codes):
+    # codes per segment; the last one holds to the end of the transient
+    padded = list(codes) + [codes[-1]] * (3 - len(codes))
+    parameters = {}
+    for segment, (code_i, code_q) in enumerate(padded):
+        parameters |= code_bits(code_i, code_q, segment)
+    return parameters
 
 
-def run_deck(folder, name, transients):
+def search_windows():
+    return [(SETTLE + index * (SEARCH_WINDOW + CODE_SETTLE), SETTLE + index * (SEARCH_WINDOW + CODE_SETTLE) + SEARCH_WINDOW)
+            for index in range(len(SEARCH_CODES))]
+
+
+def block_starts(count):
+    return [SETTLE + index * (BLOCK + CODE_SETTLE) for index in range(count)]
+
+
+def wanted_window(count):
+    end = block_starts(count)[-1] + BLOCK
+    return end + WANTED[0], end + WANTED[1]
+
+
+def search_transient(lo):
+    windows = search_windows()
+    parameters = {"flo": lo, "mode": 0, "step_1": windows[0][1], "step_2": windows[1][1]}
+    parameters |= code_parameters([(code, code) for code in SEARCH_CODES])
+    return parameters, windows[-1][1]
+
+
+def record_transient(lo, settings):
+    starts = block_starts(len(settings))
+    parameters = {"flo": lo, "mode": 1, "step_1": starts[0] + BLOCK, "step_2": 1}
+    for letter, start in zip("ab", starts):
+        parameters |= {f"tone0_{letter}": start + OFF_BEFORE[1], f"tone90_{letter}": start + TONE_0[1],
+                       f"off_{letter}": start + TONE_90[1]}
+    parameters["wanted_on"] = starts[-1] + BLOCK
+    parameters |= code_parameters(settings)
+    return parameters, wanted_window(len(settings))[1]
+
+
+def draw_check_lines(name):
+    # a mismatch draw is known by the output offsets at the trim conditions, at code 8 on every pin
+    middle = code_parameters([(MID_CODE, MID_CODE)])
+    lines = [f"alterparam {parameter}={value}" for parameter, value in middle.items()]
+    lines += [f"alterparam vdd={SEARCH_SUPPLY}", "reset", f"option temp={SEARCH_TEMPERATURE}", "op",
+              "let offset_i = v(bb_i_p) - v(bb_i_n)", "let offset_q = v(bb_q_p) - v(bb_q_n)",
+              f"print offset_i offset_q > draw_{name}.txt"]
+    return lines
+
+
+def run_deck(folder, name, transients, conditions=None):
     lines = [f"* trim {name}", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {ROOT}/cells/mixer_top.spice", f".include {ROOT}/benches/trim_body.sp", ".option num_threads=1",
              ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
+    lines += draw_check_lines(name)
     for record, parameters, stop in transients:
-        lines += [f"alterparam {parameter}" for parameter in parameters + timing_parameters()]
-        lines += ["reset", f"tran 10p {stop * 1e9:.0f}n 0 10p",
+        lines += [f"alterparam {parameter}={value:.9g}" for parameter, value in parameters.items()]
+        if conditions:
+            lines += [f"alterparam vdd={conditions[1]}", "reset", f"option temp={conditions[0]}"]
+        else:
+            lines += ["reset"]
+        lines += [f"tran 10p {stop * 1e9:.0f}n 0 10p",
                   f"wrdata {record} " + " ".join(f"v({net})" for net in SAVED)]
     lines += [".endc", ".end"]
     deck = folder / f"trim_{name}.sp"
@@ -57,7 +118,8 @@ def run_deck(folder, name, transients):
     errors = [line for line in log.read_text().splitlines() if "error" in line.lower()]
     if result.returncode != 0 or errors:
         raise SystemExit(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
-    return [measure.read_waveforms(folder / record) for record, _, _ in transients]
+    draw = measure.read_values(folder / f"draw_{name}.txt")
+    return draw, [measure.read_waveforms(folder / record) for record, _, _ in transients]
 
 
 def duty_errors(waves, lo, start, stop):
@@ -68,27 +130,23 @@ def duty_errors(waves, lo, start, stop):
 
 
 def search(folder):
-    transients, keys = [], []
+    transients = []
     for label, lo in LO_FREQUENCIES.items():
-        for code in SEARCH_CODES:
-            transients.append((f"search_{label}_{code}.txt", [f"flo={lo:.6g}", "mode=0"] + code_parameters(code, code),
-                               SETTLE + 1 / BEAT))
-            keys.append((label, code))
-    records = dict(zip(keys, run_deck(folder, "search", transients)))
+        parameters, stop = search_transient(lo)
+        transients.append((f"search_{label}.txt", parameters, stop))
+    draw, records = run_deck(folder, "search", transients, (SEARCH_TEMPERATURE, SEARCH_SUPPLY))
 
-    vectors, wanted, duties, early = {}, {}, {}, {}
-    start, stop = SETTLE, SETTLE + 1 / BEAT
-    for (label, code), waves in records.items():
+    vectors, wanted, duties = {}, {}, {}
+    for (label, lo), waves in zip(LO_FREQUENCIES.items(), records):
         time = measure.series(waves, "time")
-        for channel in CHANNELS:
-            output = differential(waves, f"bb_{channel}_p", f"bb_{channel}_n")
-            vectors[label, channel, code] = measure.phasor(time, output, BEAT, start, stop)
-            wanted[label, channel, code] = abs(measure.phasor(time, output, SEARCH_INTERMEDIATE, start, stop))
-        if code == MID_CODE:
-            lo = LO_FREQUENCIES[label]
-            duties[label] = duty_errors(waves, lo, start, stop)
-            early[label] = duty_errors(waves, lo, SETTLE + DUTY_CHECK[0], SETTLE + DUTY_CHECK[1])
-    return vectors, wanted, duties, early
+        for code, (start, stop) in zip(SEARCH_CODES, search_windows()):
+            for channel in CHANNELS:
+                output = differential(waves, f"bb_{channel}_p", f"bb_{channel}_n")
+                vectors[label, channel, code] = measure.phasor(time, output, BEAT, start, stop)
+                wanted[label, channel, code] = abs(measure.phasor(time, output, SEARCH_INTERMEDIATE, start, stop))
+            if code == MID_CODE:
+                duties[label] = duty_errors(waves, lo, start, stop)
+    return draw, vectors, wanted, duties
 
 
 def choose_code(vectors, wanted, channel):
@@ -105,24 +163,28 @@ def choose_code(vectors, wanted, channel):
     return min(range(16), key=predicted_shift)
 
 
+def record_settings(codes):
+    chosen = (codes["i"], codes["q"])
+    return [(MID_CODE, MID_CODE)] + [chosen] * (chosen != (MID_CODE, MID_CODE))
+
+
 def record(folder, codes):
-    settings = sorted({(MID_CODE, MID_CODE), (codes["i"], codes["q"])}, key=lambda pair: pair != (MID_CODE, MID_CODE))
-    transients, keys = [], []
+    settings = record_settings(codes)
+    transients = []
     for label, lo in LO_FREQUENCIES.items():
-        for code_i, code_q in settings:
-            transients.append((f"record_{label}_{code_i}_{code_q}.txt",
-                               [f"flo={lo:.6g}", "mode=1"] + code_parameters(code_i, code_q), SETTLE + WANTED[1]))
-            keys.append((label, code_i, code_q))
-    return dict(zip(keys, run_deck(folder, "record", transients)))
+        parameters, stop = record_transient(lo, settings)
+        transients.append((f"record_{label}.txt", parameters, stop))
+    draw, records = run_deck(folder, "record", transients)
+    return draw, dict(zip(LO_FREQUENCIES, records))
 
 
-def rejection(waves, channel, lo):
+def rejection(waves, channel, lo, block_start, wanted):
     time = measure.series(waves, "time")
     output = differential(waves, f"bb_{channel}_p", f"bb_{channel}_n")
 
     def level(segment):
         length = segment[1] - segment[0]
-        start, stop = if_window(SETTLE + segment[0], (lo,), length)
+        start, stop = if_window(block_start + segment[0], (lo,), length)
         measure.whole_periods(time, start, 1 / lo, round(length * lo))
         return measure.mean(time, output, start, stop)
 
@@ -134,8 +196,15 @@ def rejection(waves, channel, lo):
         centre = sum(segment) / 2
         baseline = before + (after - before) * (centre - centre_before) / (centre_after - centre_before)
         return level(segment) - baseline
-    wanted = abs(measure.phasor(time, output, INTERMEDIATE, SETTLE + WANTED[0], SETTLE + WANTED[1]))
-    return measure.lo_rejection_db(wanted, 0, shift(TONE_0), shift(TONE_90))
+    amplitude = abs(measure.phasor(time, output, INTERMEDIATE, *wanted))
+    return measure.lo_rejection_db(amplitude, 0, shift(TONE_0), shift(TONE_90))
+
+
+def check_draw(search_draw, record_draw):
+    # both decks must hold the same mismatch draw, or the search and the record disagree
+    for name, value in search_draw.items():
+        if name not in record_draw or abs(record_draw[name] - value) > 1e-7:
+            raise SystemExit(f"{name} moved between decks: {value:.9g} against {record_draw.get(name)!r}")
 
 
 def main():
@@ -144,25 +213,23 @@ def main():
         if not os.environ.get(variable):
             raise SystemExit(f"{variable} is not set")
 
-    vectors, wanted, duties, early = search(folder)
+    search_draw, vectors, wanted, duties = search(folder)
     codes = {channel: choose_code(vectors, wanted, channel) for channel in CHANNELS}
     for channel, code in codes.items():
         measure.print_figure(f"code_{channel}", code)
-
-    records = record(folder, codes)
-    for label, lo in LO_FREQUENCIES.items():
-        waves = records[label, MID_CODE, MID_CODE]
+    for label in LO_FREQUENCIES:
         for buffer, duty in duties[label].items():
             measure.print_figure(f"duty_{buffer}_{label}_pct", 100 * duty)
 
-        # both decks must hold the same mismatch draw, or the search and the record disagree
-        check = duty_errors(waves, lo, SETTLE + DUTY_CHECK[0], SETTLE + DUTY_CHECK[1])
-        for buffer, duty in check.items():
-            if abs(duty - early[label][buffer]) > 1e-4:
-                raise SystemExit(f"{buffer} duty error moved between decks: {early[label][buffer]:.6g} against {duty:.6g}")
-
-        before = {channel: rejection(waves, channel, lo) for channel in CHANNELS}
-        after = {channel: rejection(records[label, codes["i"], codes["q"]], channel, lo) for channel in CHANNELS}
+    record_draw, records = record(folder, codes)
+    check_draw(search_draw, record_draw)
+    settings = record_settings(codes)
+    starts = block_starts(len(settings))
+    wanted_span = wanted_window(len(settings))
+    for label, lo in LO_FREQUENCIES.items():
+        waves = records[label]
+        before = {channel: rejection(waves, channel, lo, starts[0], wanted_span) for channel in CHANNELS}
+        after = {channel: rejection(waves, channel, lo, starts[-1], wanted_span) for channel in CHANNELS}
         for channel in CHANNELS:
             measure.print_figure(f"lor_pre_{label}_{channel}_db", before[channel])
             measure.print_figure(f"lor_{label}_{channel}_db", after[channel])

@@ -127,7 +127,7 @@ def test_conversion_gain_rejects_partial_periods(tmp_path, start, stop):
 
 # stack margins
 
-STACK_LEVELS = {"xgm_{}.source_p": 0.25, "xgm_{}.source_n": 0.25, "gm_{}_p": 0.55, "gm_{}_n": 0.55,
+STACK_LEVELS = {"source_{}_p": 0.25, "source_{}_n": 0.25, "gm_{}_p": 0.55, "gm_{}_n": 0.55,
                 "mid_{}_p": 0.95, "mid_{}_n": 0.95}
 DROPS = {"gm": 0.30, "lower": 0.40, "upper": 0.45}
 SATURATION = {
@@ -135,10 +135,10 @@ SATURATION = {
     "vdsat_gm_q_1": 0.06, "vdsat_gm_q_2": 0.08, "vdsat_lower_q": 0.16, "vdsat_upper_q": 0.21,
 }
 
-# drain and source of each device, read from the core, gm stage and switch quad netlists
+# drain and source of each device, read from the core and switch quad netlists
 DEVICES = {
-    "gm_i_1": (f"{CORE}.gm_i_p", f"{CORE}.xgm_i.source_p"),
-    "gm_q_2": (f"{CORE}.gm_q_n", f"{CORE}.xgm_q.source_n"),
+    "gm_i_1": (f"{CORE}.gm_i_p", f"{CORE}.source_i_p"),
+    "gm_q_2": (f"{CORE}.gm_q_n", f"{CORE}.source_q_n"),
     "lower_i_3": (f"{CORE}.mid_i_n", f"{CORE}.gm_i_n"),
     "lower_q_4": (f"{CORE}.mid_q_p", f"{CORE}.gm_q_n"),
     "upper_i_2": ("bb_i_n", f"{CORE}.mid_i_p"),
@@ -309,33 +309,43 @@ SUPPLY_TONES = {"1m": (1e6, 0.010), "10m": (10e6, 0.008)}
 
 def supply_folder(folder, outputs):
     time = grid(1.1e-6, 1e-9)
-    nodes = {"vdd": 1.8 + sum(tone(time, amplitude, frequency, 20) for frequency, amplitude in SUPPLY_TONES.values())}
-    for channel, amplitudes in outputs.items():
-        difference = sum(tone(time, amplitudes[label], SUPPLY_TONES[label][0], -35) for label in SUPPLY_TONES)
-        nodes[f"bb_{channel}_p"], nodes[f"bb_{channel}_n"] = split(1.42, difference)
-    write_record(folder / "supply_tone.txt", time, nodes)
+    for lo_label, lo in supply_tone.LO_FREQUENCIES.items():
+        nodes = {"vdd": 1.8 + sum(tone(time, amplitude, frequency, 20) for frequency, amplitude in SUPPLY_TONES.values())}
+        for channel, amplitudes in outputs[lo_label].items():
+            difference = sum(tone(time, amplitudes[label], SUPPLY_TONES[label][0], -35) for label in SUPPLY_TONES)
+            nodes[f"bb_{channel}_p"], nodes[f"bb_{channel}_n"] = split(1.42, difference)
+        write_record(folder / f"supply_tone_{lo}.txt", time, nodes)
 
 
-@pytest.mark.parametrize("outputs", [
-    {"i": {"1m": 1e-4, "10m": 2e-4}, "q": {"1m": 3e-4, "10m": 5e-5}},
-    {"i": {"1m": 3e-4, "10m": 5e-5}, "q": {"1m": 1e-4, "10m": 2e-4}},
+QUIET = {"i": {"1m": 1e-5, "10m": 2e-5}, "q": {"1m": 2e-5, "10m": 1e-5}}
+
+
+@pytest.mark.parametrize("outputs, worst_1m, worst_10m", [
+    ({"500m": {"i": {"1m": 1e-4, "10m": 2e-4}, "q": {"1m": 3e-4, "10m": 5e-5}}, "1g": QUIET}, 3e-4, 2e-4),
+    ({"500m": {"i": {"1m": 3e-4, "10m": 5e-5}, "q": {"1m": 1e-4, "10m": 2e-4}}, "1g": QUIET}, 3e-4, 2e-4),
+    ({"500m": QUIET, "1g": {"i": {"1m": 1e-4, "10m": 4e-4}, "q": {"1m": 6e-4, "10m": 5e-5}}}, 6e-4, 4e-4),
+    ({"500m": {"i": {"1m": 1e-4, "10m": 1e-4}, "q": {"1m": 1e-4, "10m": 3e-4}},
+      "1g": {"i": {"1m": 2e-4, "10m": 1e-4}, "q": {"1m": 1e-4, "10m": 1e-4}}}, 2e-4, 3e-4),
 ])
-def test_supply_tone(tmp_path, monkeypatch, capsys, outputs):
+def test_supply_tone(tmp_path, monkeypatch, capsys, outputs, worst_1m, worst_10m):
     supply_folder(tmp_path, outputs)
     printed = run_main(supply_tone, tmp_path, monkeypatch, capsys)
-    for label, (_, supply) in SUPPLY_TONES.items():
-        for channel in baseband.CHANNELS:
-            expected = db(supply / outputs[channel][label])
-            assert printed[f"rejection_{label}_{channel}_db"] == pytest.approx(expected, abs=1e-4)
-    assert printed["rejection_1m_db"] == pytest.approx(db(0.010 / 3e-4), abs=1e-4)
-    assert printed["rejection_10m_db"] == pytest.approx(db(0.008 / 2e-4), abs=1e-4)
+    for lo_label in supply_tone.LO_FREQUENCIES:
+        for label, (_, supply) in SUPPLY_TONES.items():
+            for channel in baseband.CHANNELS:
+                expected = db(supply / outputs[lo_label][channel][label])
+                assert printed[f"rejection_{label}_{channel}_lo{lo_label}_db"] == pytest.approx(expected, abs=1e-4)
+    assert printed["rejection_1m_db"] == pytest.approx(db(0.010 / worst_1m), abs=1e-4)
+    assert printed["rejection_10m_db"] == pytest.approx(db(0.008 / worst_10m), abs=1e-4)
 
 
 def test_supply_tone_missing_record(tmp_path, monkeypatch, capsys):
+    supply_folder(tmp_path, {"500m": QUIET, "1g": QUIET})
+    (tmp_path / "supply_tone_1e9.txt").unlink()
     monkeypatch.setattr(sys, "argv", ["supply_tone.py", str(tmp_path)])
-    with pytest.raises(ValueError, match=r"supply_tone\.txt"):
+    with pytest.raises(ValueError, match=r"supply_tone_1e9\.txt"):
         supply_tone.main()
-    assert capsys.readouterr().out == ""
+    assert "rejection_1m_db" not in capsys.readouterr().out
 
 
 # lo phase
@@ -425,14 +435,26 @@ def test_lo_phase_missing_record(tmp_path, monkeypatch, capsys):
 
 # trim
 
-@pytest.mark.parametrize("code_i, code_q, expected", [
-    (0, 15, "ti0=0 ti1=0 ti2=0 ti3=0 tq0=1 tq1=1 tq2=1 tq3=1"),
-    (15, 0, "ti0=1 ti1=1 ti2=1 ti3=1 tq0=0 tq1=0 tq2=0 tq3=0"),
-    (8, 5, "ti0=0 ti1=0 ti2=0 ti3=1 tq0=1 tq1=0 tq2=1 tq3=0"),
-    (11, 8, "ti0=1 ti1=1 ti2=0 ti3=1 tq0=0 tq1=0 tq2=0 tq3=1"),
+@pytest.mark.parametrize("codes, expected", [
+    ([(0, 15)], {"ti0_0": 0, "ti3_0": 0, "tq0_0": 1, "tq3_0": 1, "ti3_2": 0, "tq1_2": 1}),
+    ([(8, 5), (11, 8)], {"ti3_0": 1, "ti0_0": 0, "tq0_0": 1, "tq2_0": 1, "tq1_0": 0,
+                         "ti0_1": 1, "ti1_1": 1, "ti2_1": 0, "ti3_1": 1, "tq3_1": 1, "tq0_1": 0, "ti0_2": 1, "tq3_2": 1}),
+    ([(4, 4), (8, 8), (12, 12)], {"ti2_0": 1, "ti3_0": 0, "ti3_1": 1, "ti2_1": 0, "ti2_2": 1, "ti3_2": 1, "tq2_2": 1}),
 ])
-def test_code_parameters(code_i, code_q, expected):
-    assert trim.code_parameters(code_i, code_q) == expected.split()
+def test_code_parameters(codes, expected):
+    parameters = trim.code_parameters(codes)
+    assert len(parameters) == 24
+    assert {name: parameters[name] for name in expected} == expected
+
+
+def test_search_windows_step_between_codes():
+    windows = trim.search_windows()
+    parameters, stop = trim.search_transient(500e6)
+    assert [stop - start for start, stop in windows] == pytest.approx([1 / trim.BEAT] * 3)
+    assert parameters["step_1"] == pytest.approx(windows[0][1])
+    assert parameters["step_2"] == pytest.approx(windows[1][1])
+    assert windows[1][0] - parameters["step_1"] == pytest.approx(trim.CODE_SETTLE)
+    assert stop == pytest.approx(windows[2][1])
 
 
 def test_duty_errors(tmp_path):
@@ -469,51 +491,125 @@ def test_choose_code(zeros, amplitudes, expected):
     assert trim.choose_code(vectors, wanted, "q") == 3
 
 
-TRIM_CHANNELS = {
-    "i": {"level": 5e-3, "drift": 4e3, "shift_0": 3e-4, "shift_90": -4e-4, "wanted": 0.05},
-    "q": {"level": -2e-3, "drift": -6e3, "shift_0": -1e-4, "shift_90": 2e-4, "wanted": 0.03},
-}
+# a synthetic macro: the lo tone's dc shift is a straight line in the code, as a vector
+# whose real part shows with the tone at 0 degrees and imaginary part at 90 degrees.
+# the outputs follow the code and tone schedule 2 ns late.
+class Macro:
+    def __init__(self, lines, wanted, drift=2e3):
+        self.lines, self.wanted, self.drift = lines, wanted, drift
+        self.calls = []
+
+    def shift(self, label, channel, code):
+        intercept, slope = self.lines[label][channel]
+        return intercept + slope * code
+
+    def output(self, time, label, channel, parameters):
+        lo = parameters["flo"]
+        late = time - 2e-9
+        codes = [self.code(parameters, channel, segment) for segment in range(3)]
+        code = np.where(late < parameters["step_1"], codes[0], np.where(late < parameters["step_2"], codes[1], codes[2]))
+        shifts = np.array([self.shift(label, channel, value) for value in code])
+        output = 4e-3 + self.drift * time + tone(time, 1e-3, 2 * lo, 30)
+        wanted = self.wanted[label][channel]
+        if parameters["mode"] == 0:
+            output += np.real(shifts * np.exp(2j * np.pi * trim.BEAT * time))
+            output += wanted * np.cos(2 * np.pi * trim.SEARCH_INTERMEDIATE * time)
+            return output
+        for letter in "ab":
+            if f"tone0_{letter}" not in parameters:
+                continue
+            tone_0 = (late >= parameters[f"tone0_{letter}"]) & (late < parameters[f"tone90_{letter}"])
+            tone_90 = (late >= parameters[f"tone90_{letter}"]) & (late < parameters[f"off_{letter}"])
+            output += np.real(shifts) * tone_0 + np.imag(shifts) * tone_90
+        on = late >= parameters["wanted_on"]
+        output += wanted * np.sin(2 * np.pi * trim.INTERMEDIATE * time) * on
+        return output
+
+    @staticmethod
+    def code(parameters, channel, segment):
+        prefix = "ti" if channel == "i" else "tq"
+        return sum(parameters[f"{prefix}{bit}_{segment}"] << bit for bit in range(4))
+
+    def run_deck(self, folder, name, transients, conditions=None):
+        self.calls.append((name, conditions))
+        records = []
+        for record_name, parameters, stop in transients:
+            label = {500e6: "500m", 1e9: "1g"}[parameters["flo"]]
+            time = grid(stop, 25e-12)
+            nodes = buffer_nodes(time, parameters["flo"], (0, 45, 90, 135))
+            for channel in baseband.CHANNELS:
+                nodes[f"bb_{channel}_p"], nodes[f"bb_{channel}_n"] = split(
+                    1.43, self.output(time, label, channel, parameters))
+            records.append(measure.read_waveforms(write_record(folder / record_name, time, nodes)))
+        return {"offset_i": 1.25e-3, "offset_q": -0.5e-3}, records
 
 
-def trim_output(time, lo, level, drift, shift_0, shift_90, wanted):
-    # the outputs follow the rf schedule of the record 2 ns late, with a settling step the windows must skip
-    settle = trim.SETTLE
-    output = level + drift * time + tone(time, 2e-3, lo, 40)
-    for switch in (22e-9, 52e-9, 82e-9, 112e-9):
-        output += 3e-3 * ((time >= settle + switch) & (time < settle + switch + 6e-9))
-    output += shift_0 * ((time >= settle + 22e-9) & (time < settle + 52e-9))
-    output += shift_90 * ((time >= settle + 52e-9) & (time < settle + 82e-9))
-    output += wanted * np.sin(2 * np.pi * trim.INTERMEDIATE * time) * (time >= settle + 112e-9)
-    return output
+def macro_lines(zero_i, zero_q, miss_i, miss_q):
+    # a line through zero at the given code, passing the given distance from the origin
+    lines = {}
+    for label, slope in SLOPES.items():
+        lines[label] = {channel: (slope * (-zero + 1j * miss), slope) for channel, zero, miss in (
+            ("i", zero_i, miss_i), ("q", zero_q, miss_q))}
+    return lines
 
 
-def trim_record(tmp_path, lo, stop=trim.SETTLE + trim.WANTED[1]):
-    time = grid(stop, 50e-12)
-    nodes = {}
-    for channel, settings in TRIM_CHANNELS.items():
-        nodes[f"bb_{channel}_p"], nodes[f"bb_{channel}_n"] = split(1.43, trim_output(time, lo, **settings))
-    return record(tmp_path, time, nodes)
+@pytest.mark.parametrize("zero_i, zero_q, miss_i, miss_q, wanted_i, wanted_q", [
+    (6.0, 10.0, 0.05, 0.2, 0.05, 0.04),
+    (10.0, 6.0, 0.2, 0.05, 0.04, 0.05),
+    (8.0, 8.0, 0.1, 0.3, 0.05, 0.05),
+])
+def test_trim_main(tmp_path, monkeypatch, capsys, zero_i, zero_q, miss_i, miss_q, wanted_i, wanted_q):
+    wanted = {label: {"i": wanted_i, "q": wanted_q} for label in trim.LO_FREQUENCIES}
+    macro = Macro(macro_lines(zero_i, zero_q, miss_i, miss_q), wanted)
+    monkeypatch.setattr(trim, "run_deck", macro.run_deck)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.sp"))
+    printed = run_main(trim, tmp_path, monkeypatch, capsys)
+
+    codes = {"i": round(zero_i), "q": round(zero_q)}
+    assert printed["code_i"] == codes["i"] and printed["code_q"] == codes["q"]
+    assert macro.calls == [("search", (trim.SEARCH_TEMPERATURE, trim.SEARCH_SUPPLY)), ("record", None)]
+    for label in trim.LO_FREQUENCIES:
+        before, after = {}, {}
+        for channel in baseband.CHANNELS:
+            before[channel] = db(wanted[label][channel] / abs(macro.shift(label, channel, trim.MID_CODE)))
+            after[channel] = db(wanted[label][channel] / abs(macro.shift(label, channel, codes[channel])))
+            assert printed[f"lor_pre_{label}_{channel}_db"] == pytest.approx(before[channel], abs=0.05)
+            assert printed[f"lor_{label}_{channel}_db"] == pytest.approx(after[channel], abs=0.05)
+        assert printed[f"lor_pre_{label}_db"] == pytest.approx(min(before.values()), abs=0.05)
+        assert printed[f"lor_{label}_db"] == pytest.approx(min(after.values()), abs=0.05)
+        assert printed[f"duty_lo0_{label}_pct"] == pytest.approx(0, abs=0.01)
 
 
-@pytest.mark.parametrize("lo", trim.LO_FREQUENCIES.values())
-@pytest.mark.parametrize("channel", baseband.CHANNELS)
-def test_rejection(tmp_path, lo, channel):
-    settings = TRIM_CHANNELS[channel]
+def test_trim_main_draw_moved(tmp_path, monkeypatch, capsys):
+    wanted = {label: {"i": 0.05, "q": 0.05} for label in trim.LO_FREQUENCIES}
+    macro = Macro(macro_lines(6.0, 10.0, 0.05, 0.2), wanted)
+    draws = iter([{"offset_i": 1.25e-3, "offset_q": -0.5e-3}, {"offset_i": 1.35e-3, "offset_q": -0.5e-3}])
 
-    # over one period a ramp adds 2j s exp(-j w t0) / w to the phasor of the wanted tone
-    omega = 2 * np.pi * trim.INTERMEDIATE
-    start = trim.SETTLE + trim.WANTED[0]
-    ramp = 2j * settings["drift"] * np.exp(-1j * omega * start) / omega
-    wanted = abs(-1j * settings["wanted"] + ramp)
-    expected = db(wanted / math.hypot(settings["shift_0"], settings["shift_90"]))
+    def run_deck(folder, name, transients, conditions=None):
+        return next(draws), macro.run_deck(folder, name, transients, conditions)[1]
+    monkeypatch.setattr(trim, "run_deck", run_deck)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.sp"))
+    monkeypatch.setattr(sys, "argv", ["trim.py", str(tmp_path)])
+    with pytest.raises(SystemExit, match="offset_i moved"):
+        trim.main()
+    assert "lor_500m_db" not in capsys.readouterr().out
 
-    assert trim.rejection(trim_record(tmp_path, lo), channel, lo) == pytest.approx(expected, abs=1e-6)
+
+def test_trim_main_needs_header(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.sp"))
+    monkeypatch.setattr(sys, "argv", ["trim.py", str(tmp_path)])
+    with pytest.raises(SystemExit, match="SIGNOFF_HEADER"):
+        trim.main()
 
 
 def test_rejection_short_record(tmp_path):
-    waves = trim_record(tmp_path, 500e6, stop=200e-9)
+    time = grid(200e-9, 50e-12)
+    waves = record(tmp_path, time, {"bb_i_p": 1.43 + 0 * time, "bb_i_n": 1.43 + 0 * time})
     with pytest.raises(ValueError, match="outside the record"):
-        trim.rejection(waves, "i", 500e6)
+        trim.rejection(waves, "i", 500e6, trim.block_starts(2)[-1], trim.wanted_window(2))
 
 
 # noise
