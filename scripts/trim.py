@@ -98,6 +98,7 @@ def draw_check_lines(name):
 def run_deck(folder, name, transients, conditions=None):
     lines = [f"* trim {name}", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {ROOT}/cells/mixer_top.spice", f".include {ROOT}/benches/trim_body.sp", ".option num_threads=1",
+             "* dc shifts of a millivolt on outputs near 1.4 v", ".option reltol=1e-4",
              ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
     lines += draw_check_lines(name)
     for record, parameters, stop in transients:
