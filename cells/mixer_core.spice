@@ -24,13 +24,5 @@ xco_ip bb_i_p vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xco_in bb_i_n vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xco_qp bb_q_p vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xco_qn bb_q_n vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-* estimated wire loads until the core is drawn
-cw_gm_i_p gm_i_p vss 10f
-cw_gm_i_n gm_i_n vss 10f
-cw_mid_i_p mid_i_p vss 10f
-cw_mid_i_n mid_i_n vss 10f
-cw_gm_q_p gm_q_p vss 10f
-cw_gm_q_n gm_q_n vss 10f
-cw_mid_q_p mid_q_p vss 10f
-cw_mid_q_n mid_q_n vss 10f
+* no wire loads here: the extracted layout of layout/mixer_core.py carries them
 .ends mixer_core
