@@ -2,6 +2,8 @@ SHELL := /bin/bash
 CONFIG := signoff/mixer.toml
 CROSSINGS := crossings/crossings.toml
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+GDS := build/gds/mixer_core.gds
 
 CROSSING_CORNERS := ss_cold_low_rc ss_hot_low_vdd ff_hot_low_vdd ff_hot_low_vdd_high_rc ff_cold_low_rc tt_high_rc tt_low_rc
 CROSSING_BENCHES := lo_phase top gain supply supply_tone cmfb
@@ -9,15 +11,21 @@ WORST_CROSSING := ss_hot_low_vdd
 MISMATCH_SAMPLES := 30
 MISMATCH_CORNER := ss_cold
 
-.PHONY: test unit signoff top trim-resolution crossings mismatch clean
+.PHONY: test unit gds signoff top trim-resolution crossings mismatch clean
 
-test: unit signoff
+test: unit gds signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+gds:
+	$(LAYOUT_PYTHON) layout/mixer_core.py $(GDS)
+
+signoff: gds
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
 
 top:
 	signoff sim $(CONFIG) top --corner tt
