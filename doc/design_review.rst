@@ -16,17 +16,17 @@ The plan was reviewed before design work against the specification and its limit
      - high
      - LO rejection goes as A/Vos, not pi A/(2 Vos). With 9.8 mV of upper-level offset at A = 125 mV it is 22.1 dB, and the lower trim cannot cancel the upper level's term, which lies 90 degrees away. With sigma(Vos) near 3.5 mV a three-sample run fails about one time in three.
      - Budget with A/Vos. At least 200 mV peak differential at each buffer input, all four buffers sized for sigma(Vos) of at most 1.5 mV. A duty-cycle correction loop on the upper level is the fallback.
-     - The trim rows at every corner with three samples. The trim bench prints each buffer's duty-cycle error (duty_lo0_500m_pct and the like). The 30-sample distribution is not run yet and stands in the pending list.
+     - The trim rows at every corner with three samples. The trim bench prints each buffer's duty-cycle error (duty_lo0_500m_pct and the like). The 30-sample distribution at ss_cold (make mismatch, doc/mismatch.rst).
    * - R2
      - high
      - At ss_cold the lower quad's gates cross twice a period with both switches at half current, the gm drain falls by about 0.2 V and the gm pair and tail enter triode.
      - Each switch is budgeted as vdsat plus half the LO swing. PMOS bleed sources carry 60% of the tail, so the load drop falls to about 0.4 V. The quad gate levels come from half-current replicas of the switches.
-     - The top bench prints stack_margin_mv, the lowest drain-source voltage of the gm devices and switches over the record less each device's operating-point vdsat, held by the project row stack_margin at every corner. The crossings run is not done yet and stands in the pending list.
+     - The top bench prints stack_margin_mv, the lowest drain-source voltage of the gm devices and switches over the record less each device's operating-point vdsat, held by the project row stack_margin at every corner. The crossings run (make crossings, doc/crossings.rst).
    * - R3
      - high
      - The 45-degree section centred at 400 and 1230 MHz errs by 4.1 to 5.1 degrees once RC moves by x1.22 to x1.28 (slow, cold) or x0.76 to x0.81 (fast, hot).
      - The phase network is designed over RC x0.76 to x1.28 and the whole LO path is budgeted per corner.
-     - The lo_phase row at every corner on the network and buffers. The crossings run with passives against transistors is not done yet and stands in the pending list.
+     - The lo_phase row at every corner on the network and buffers. The crossings run with passives against transistors (make crossings, doc/crossings.rst).
    * - R4
      - high
      - Model trim terms taken from a separate buffer deck get another mismatch draw, so the model's and the transistors' optimum codes agree within one code only about once in three per channel.
@@ -35,7 +35,7 @@ The plan was reviewed before design work against the specification and its limit
    * - R5
      - high
      - The trim bench needed 18 to 20 transients and about 270 core-minutes, over CI's limit on two cores, and a 1.3 to 1.8 mV DC shift sits near ngspice's default tolerance.
-     - The search uses one transient per code and LO frequency, with the LO-frequency tone offset by 5 MHz, and the definition's segments only at code 8 and the chosen code. The bench runs at reltol 1e-4.
+     - The search steps the code within one transient per LO frequency, with the LO-frequency tone offset by a 20 MHz beat, and the record holds the definition's segments at code 8 and the chosen code in one transient per LO frequency. The bench runs at reltol 1e-4.
      - make trim-resolution, a run with mismatch off at tt whose LO rejection must lie well above the stretch figure, recorded in doc/trim_resolution.rst. CI's time is recorded in the README.
    * - R6
      - medium
@@ -47,3 +47,118 @@ The plan was reviewed before design work against the specification and its limit
      - Gain was budgeted at typical only. At ff_hot the old budget gives about 4.4 dB.
      - Gain is budgeted at every corner, and a V/R replica sets the buffer tails so their swing holds over resistor corners.
      - The gain rows gain_rf_1g and gain_rf_2g at every corner.
+
+Later cases against the plan
+----------------------------
+
+Two more cases were worked against the plan by reading it, with nothing simulated. Both held, and both are covered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - R8
+     - medium
+     - An IIP3 taken from gm_stage alone can read near 0 dBm while the whole path is limited by the switches, which carry only 40% of the tail. Two -20 dBm tones peak at 0.39 mA a side against 0.3 mA of switch current, and the switches' current-dependent source impedance distorts at 2 GHz well below that.
+     - The model's third-order term is taken from a two-tone transient of mixer_core at RF 2 GHz with both quad levels switching and the filter load, at each corner, never from gm_stage alone. On the first cut's transistors that path gave -3.9 dBm at ss_cold, -2.5 dBm at tt and -1.1 dBm at ff_hot.
+     - iip3_rf_2g, from the model, which is not built yet and stands in the pending list with this rule in its reason.
+   * - R9
+     - medium
+     - Supply-tone rejection measured with the LO at 500 MHz only can pass while 1 GHz fails, because the edge shift per volt of supply and the LO leakage into the RF source both grow with the LO frequency, by up to 12 dB on the budget.
+     - Both tones are measured with the LO at 500 MHz and at 1 GHz in one run, and each row reports the worse.
+     - supply_tone_1m and supply_tone_10m at every corner with three samples. The bench prints each channel at each LO frequency (rejection_10m_i_lo1g_db and the like).
+
+Review of the first cut
+-----------------------
+
+The first cut, with every block as schematic transistors, was reviewed by reading its netlists and benches and by simulation at its corners, at five crossings of the ranges and on mismatch seeds that the sign-off does not use.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - C1
+     - high
+     - The V/R follower in bias_mirror sat in deep triode, because two NMOS gate-source voltages and a PMOS source-gate voltage do not fit in 1.71 V. The buffer reference ran 33 to 60 uA instead of 50 uA, and the LO swing at the quad gates moved from 0.415 to 0.602 V a side.
+     - A buffer-tail reference that keeps every device saturated at 1.71 V over -40 to 105 C and follows only 1/R of the buffer loads.
+     - The operating-point check of the crossings run: each bias device at least 50 mV above vdsat, and each buffer tail within 15% of its 1/R value (doc/crossings.rst).
+   * - C2
+     - high
+     - The output common mode was set open loop by the tail less the bleed through the load, so it spanned 1.240 to 1.607 V over the crossings, amplified mirror mismatch (1.276 V on one ss_cold sample) and moved 180 mV with the supply.
+     - cm_feedback closes a loop per channel on the bleed sources, with a target that is a fixed fraction of vdd.
+     - output_common_mode_low and output_common_mode_high with three samples at every corner, cmfb_phase_margin at every corner, the supply bench's output level after power-up (supply_common_mode_low and supply_common_mode_high), and the crossings run.
+   * - C3
+     - high
+     - At ss, 105 C and 1.71 V the gm devices fell 14 mV below vdsat at each lower-LO crossing, because their vdsat rises when hot while the gm drain follows the lower gate level down, and the gate-level replica's PMOS sources sat in triode.
+     - The lower gate level's replica holds a gm device at its own current density, with saturated sources.
+     - stack_margin with three samples at every corner, and the crossings run at ss, 105 C, 1.71 V.
+   * - C4
+     - medium
+     - The LO buffers did not limit at 1 GHz. The 10 to 90% rise at the quad gates was 211 to 266 ps and the fall 129 to 147 ps in a 1005 ps period, so both switches of a pair conducted for a large share of each half period.
+     - A faster last buffer stage, within the supply current limit.
+     - lo_edge_time, at most 150 ps at LO 1 GHz at every corner (lo_phase.edge_ps), and the crossings run.
+   * - C5
+     - medium
+     - The trim code was searched again at each corner's own temperature and supply, where a production trim is set once at test. The tt code applied at ss_cold moved one seed from 40.0 / 41.2 dB to about 38.1 / 37.3 dB.
+     - The search runs at 27 C and 1.8 V on the corner's process, resistor and capacitor corner and seed, and the figures are recorded with that code at the corner's own temperature and supply.
+     - The trim rows as they stand. A unit test of the trim bench's main program checks that the search runs at 27 C and 1.8 V and the record at the corner.
+   * - C6
+     - medium
+     - The trim bench took 10 to 20 minutes a run on an eight-core machine, against its own 20-minute limit, and the whole CI took over 35 minutes.
+     - The trim bench simulates about 1 us a run, reltol 1e-4 stands only in the benches that measure millivolts, and each bench's minutes is at least 2.5 times its slowest measured run.
+     - The README's table of each bench's measured time and the whole CI's wall time.
+   * - C7
+     - medium
+     - Supply-tone rejection was measured with the LO at 500 MHz only.
+     - As R9.
+     - supply_tone_1m and supply_tone_10m.
+   * - C8
+     - medium
+     - The output common mode, stack margin and LO phase error were judged without mismatch. The phase error at code 8 read 2.36 to 2.89 degrees at tt over eight seeds against 2.5 degrees nominal.
+     - Three samples on those rows, and a row for the phase error with samples.
+     - output_common_mode_low, output_common_mode_high, stack_margin and lo_phase_error_mismatch, each with three samples at every corner.
+   * - C9
+     - low
+     - The trim bench's main program and search were untested: before and after swapped, the beat frequency swapped, or the worst of I and Q dropped all passed the unit tests.
+     - A test of the main program on synthetic records, with the simulator call replaced.
+     - test_trim_main in tests/test_benches.py, with I worse than Q, the reverse, and code 8 chosen on both channels, and test_trim_main_draw_moved for a search and a record on different mismatch draws.
+
+Review of the change
+--------------------
+
+The change that answered the first cut's review was reviewed by arithmetic before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - D1
+     - high
+     - Ten transients of about 250 ns at 0.1 us a minute is about 25 minutes a trim run, against an 8-minute budget.
+     - Budgets are set in simulated time: about 1 us a trim run, both supply-tone LO frequencies in one run, CI aiming at 30 minutes on eight cores and under 60.
+     - The README's table of each bench's measured time and the whole CI's wall time.
+   * - D2
+     - high
+     - At 1.71 V an error amplifier whose inputs sit at 0.8 vdd cannot drive the bleed gates (0.41 to 0.71 V) directly.
+     - CMFB_D2_FIX
+     - cmfb_phase_margin and the output common-mode rows at every corner, and the crossings run.
+   * - D3
+     - medium
+     - With the bleed-gate capacitor to vss, power-up starts with the bleed fully on and every switch off, where the loop's polarity is not assured, and above the loop's bandwidth a 10 mV supply tone at 10 MHz drives about 30 uA a side.
+     - The bleed-gate capacitor returns to vdd. The supply bench ramps the supply with the bleed gates starting at vss and at vdd, and with ibias arriving late.
+     - supply_common_mode_low and supply_common_mode_high at every corner, and supply_tone_10m.
