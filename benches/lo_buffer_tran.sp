@@ -1,6 +1,6 @@
 lo_buffer transient at 1 GHz, trim code 8
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/lo_buffer.spice
 .include ../cells/switch_quad.spice
 
@@ -86,6 +86,26 @@ while k le periods
   let k = k + 1
 end
 
+* single-ended edges at the quad gate, 10 to 90% of the own swing
+meas tran out_high max v(out_p) from=$&tstart to=$&tstop > /dev/null
+meas tran out_low min v(out_p) from=$&tstart to=$&tstop > /dev/null
+let level10 = out_low + 0.1*(out_high - out_low)
+let level90 = out_low + 0.9*(out_high - out_low)
+let rise_start = -1
+let rise_end = -1
+let fall_start = -1
+let fall_end = -1
+meas tran rise_start when v(out_p)=$&level10 rise=1 td=$&tstart > /dev/null
+meas tran rise_end when v(out_p)=$&level90 rise=1 td=$&rise_start > /dev/null
+meas tran fall_start when v(out_p)=$&level90 fall=1 td=$&tstart > /dev/null
+meas tran fall_end when v(out_p)=$&level10 fall=1 td=$&fall_start > /dev/null
+if rise_end le rise_start
+  let valid = 0
+end
+if fall_end le fall_start
+  let valid = 0
+end
+
 meas tran vout_max max vout from=$&tstart to=$&tstop > /dev/null
 meas tran vout_min min vout from=$&tstart to=$&tstop > /dev/null
 meas tran idd_mean avg i(vdd) from=$&tstart to=$&tstop > /dev/null
@@ -99,6 +119,10 @@ if valid
   echo swing_mv = $&swing_mv
   echo idd_ma = $&idd_ma
   echo delay_ps = $&delay_ps
+  let rise_ps = 1e12*(rise_end - rise_start)
+  let fall_ps = 1e12*(fall_end - fall_start)
+  echo rise_ps = $&rise_ps
+  echo fall_ps = $&fall_ps
 else
   echo lo_buffer_tran: output crossings missing or out of order
 end

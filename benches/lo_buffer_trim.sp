@@ -1,6 +1,6 @@
 lo_buffer trim steps at 500 MHz
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/lo_buffer.spice
 .include ../cells/switch_quad.spice
 

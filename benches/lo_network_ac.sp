@@ -1,5 +1,5 @@
 lo_network ac response
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/lo_network.spice
 
 .option num_threads=1

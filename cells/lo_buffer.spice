@@ -106,14 +106,23 @@ xbuffer2_b bit2_b bit2 vdd vss lo_buffer_inverter
 xbuffer3_a t3 bit3_b vdd vss lo_buffer_inverter
 xbuffer3_b bit3_b bit3 vdd vss lo_buffer_inverter
 
+* third stage
+* small pair, so the second stage's load stays light; 2 x 250 uA
+xpair3_p stage3_n stage2_p tail3 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xpair3_n stage3_p stage2_n tail3 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xtail3 tail3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+* 1.1 kohm
+xload3_p vdd stage3_p vss sky130_fd_pr__res_high_po w=2.85 l=8.39
+xload3_n vdd stage3_n vss sky130_fd_pr__res_high_po w=2.85 l=8.39
+
 * output stage
-* 2 x 350 uA, fully switched by the second stage
-xpair3_p drive_n stage2_p tail3 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.3 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xpair3_n drive_p stage2_n tail3 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.3 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xtail3 tail3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=140 l=1 nf=28 ad=20.3 as=21.75 pd=148.12 ps=158.7
-* 800 ohm, 0.55 V differential into about 120 fF a side
-xload3_p vdd drive_p vss sky130_fd_pr__res_high_po w=5.73 l=12.8
-xload3_n vdd drive_n vss sky130_fd_pr__res_high_po w=5.73 l=12.8
+* 2 x 525 uA, fully switched by the third stage
+xpair4_p drive_n stage3_p tail4 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xpair4_n drive_p stage3_n tail4 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xtail4 tail4 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=210 l=1 nf=42 ad=30.45 as=31.9 pd=222.2 ps=232.8
+* 470 ohm, 0.49 V differential
+xload4_p vdd drive_p vss sky130_fd_pr__res_high_po w=5.73 l=7.0
+xload4_n vdd drive_n vss sky130_fd_pr__res_high_po w=5.73 l=7.0
 
 * output coupling
 * 1 pF with the bottom plate on the drain, 10 kohm to vgate (corner near 15 MHz)

@@ -423,6 +423,105 @@ def test_lo_phase_missing_record(tmp_path, monkeypatch, capsys):
     assert "error_deg" not in capsys.readouterr().out
 
 
+
+def edge_wave(time, frequency, rise, fall, low=0.6, high=1.2):
+    # linear edges: rising over the first rise seconds of each period, falling from mid-period
+    phase = np.mod(time * frequency, 1) / frequency
+    half = 0.5 / frequency
+    up = np.clip(phase / rise, 0, 1)
+    down = np.clip((phase - half) / fall, 0, 1)
+    return low + (high - low) * np.where(phase < half, up, 1 - down)
+
+
+def edge_nodes(time, slow=None):
+    # every gate rises over 100 ps and falls over 50 ps, 10 to 90% of 80 and 40 ps
+    slow = slow or {}
+    nodes = {}
+    for index, buffer in enumerate(lo_phase.BUFFERS):
+        for side in ("p", "n"):
+            name = f"xdut.{buffer}_{side}"
+            rise, fall = slow.get(name, (100e-12, 50e-12))
+            shifted = time - index / 8e9 - (0.5e-9 if side == "n" else 0)
+            nodes[name] = edge_wave(shifted, 1e9, rise, fall)
+    return nodes
+
+
+def test_transition_time_rise_and_fall():
+    time = grid(51e-9, 1e-12, start=29e-9)
+    wave = edge_wave(time, 1e9, 100e-12, 50e-12)
+    inside = (time >= lo_phase.START) & (time <= lo_phase.STOP)
+    assert lo_phase.transition_time(time[inside], wave[inside], rising=True) == pytest.approx(80e-12, abs=1e-13)
+    assert lo_phase.transition_time(time[inside], wave[inside], rising=False) == pytest.approx(40e-12, abs=1e-13)
+
+
+def test_transition_time_ignores_ringing():
+    time = grid(10e-9, 1e-12)
+    wave = edge_wave(time, 1e9, 100e-12, 50e-12)
+    # a dip back through the 10% level early in each rise must not shorten the edge
+    phase = np.mod(time * 1e9, 1)
+    wave = np.where((phase > 0.015) & (phase < 0.02), 0.6, wave)
+    assert lo_phase.transition_time(time, wave, rising=True) == pytest.approx(70e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_transition_time_flat(rising):
+    time = grid(10e-9, 1e-12)
+    with pytest.raises(ValueError, match="flat"):
+        lo_phase.transition_time(time, np.full_like(time, 0.9), rising=rising)
+
+
+def test_transition_time_no_complete_edge():
+    time = grid(1e-9, 1e-12)
+    wave = np.clip(time / 1e-9, 0, 1)
+    with pytest.raises(ValueError, match="no complete falling edge"):
+        lo_phase.transition_time(time, wave, rising=False)
+
+
+@pytest.mark.parametrize("slow, rise, fall", [
+    ({"xdut.lo45_n": (150e-12, 50e-12), "xdut.lo90_p": (100e-12, 125e-12)}, 120e-12, 100e-12),
+    ({"xdut.lo135_p": (125e-12, 50e-12), "xdut.lo0_n": (100e-12, 150e-12)}, 100e-12, 120e-12),
+])
+def test_lo_phase_edges(tmp_path, monkeypatch, capsys, slow, rise, fall):
+    time = grid(51e-9, 1e-12, start=29e-9)
+    for label in lo_phase.FREQUENCIES:
+        if label == lo_phase.EDGE_FREQUENCY:
+            write_record(tmp_path / f"lo_phase_{label}.txt", time, edge_nodes(time, slow))
+        else:
+            phase_record(tmp_path / f"lo_phase_{label}.txt", float(label), (0, 45, 90, 135))
+    printed = run_main(lo_phase, tmp_path, monkeypatch, capsys)
+    assert printed["rise_ps"] == pytest.approx(1e12 * rise, abs=0.1)
+    assert printed["fall_ps"] == pytest.approx(1e12 * fall, abs=0.1)
+    assert printed["edge_ps"] == pytest.approx(1e12 * max(rise, fall), abs=0.1)
+
+
+def test_lo_phase_edges_flat_gate(tmp_path, monkeypatch, capsys):
+    time = grid(51e-9, 1e-12, start=29e-9)
+    nodes = edge_nodes(time)
+    nodes["xdut.lo90_n"] = np.full_like(time, 0.9)
+    for label in lo_phase.FREQUENCIES:
+        if label == lo_phase.EDGE_FREQUENCY:
+            write_record(tmp_path / f"lo_phase_{label}.txt", time, nodes)
+        else:
+            phase_record(tmp_path / f"lo_phase_{label}.txt", float(label), (0, 45, 90, 135))
+    monkeypatch.setattr(sys, "argv", ["lo_phase.py", str(tmp_path)])
+    with pytest.raises(ValueError, match=r"xdut\.lo90_n"):
+        lo_phase.main()
+    assert "rise_ps" not in capsys.readouterr().out
+
+
+def test_lo_phase_garbled_record(tmp_path, monkeypatch, capsys):
+    for label in lo_phase.FREQUENCIES:
+        phase_record(tmp_path / f"lo_phase_{label}.txt", float(label), (0, 45, 90, 135))
+    path = tmp_path / f"lo_phase_{lo_phase.EDGE_FREQUENCY}.txt"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+    monkeypatch.setattr(sys, "argv", ["lo_phase.py", str(tmp_path)])
+    with pytest.raises(ValueError, match="not a number"):
+        lo_phase.main()
+    assert "_ps" not in capsys.readouterr().out
+
+
 # trim
 
 @pytest.mark.parametrize("code_i, code_q, expected", [
