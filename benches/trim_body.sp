@@ -3,7 +3,7 @@
 .param arf=14.142m alo=0.5
 .param beat=20e6 fif=10e6 search_if=40e6
 .param tone0_a=1 tone90_a=1 off_a=1 tone0_b=1 tone90_b=1 off_b=1 wanted_on=1
-.param step_1=1 step_2=1 edge=0.5n
+.param step_1=1 step_2=2 edge=0.5n
 .param ti3_0=1 ti2_0=0 ti1_0=0 ti0_0=0 tq3_0=1 tq2_0=0 tq1_0=0 tq0_0=0
 .param ti3_1=1 ti2_1=0 ti1_1=0 ti0_1=0 tq3_1=1 tq2_1=0 tq1_1=0 tq0_1=0
 .param ti3_2=1 ti2_2=0 ti1_2=0 ti0_2=0 tq3_2=1 tq2_2=0 tq1_2=0 tq0_2=0

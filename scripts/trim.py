@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -35,6 +36,9 @@ OFF_AFTER = (90e-9, 110e-9)
 BLOCK = OFF_AFTER[1]
 WANTED = (10e-9, 110e-9)
 DUTY_WINDOW = 20e-9
+
+# ngspice's own words for a run that went wrong; node names such as xcm_i.error are not among them
+FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such vector", re.I)
 
 
 def code_bits(code_i, code_q, segment):
@@ -76,7 +80,7 @@ def search_transient(lo):
 
 def record_transient(lo, settings):
     starts = block_starts(len(settings))
-    parameters = {"flo": lo, "mode": 1, "step_1": starts[0] + BLOCK, "step_2": 1}
+    parameters = {"flo": lo, "mode": 1, "step_1": starts[0] + BLOCK, "step_2": 1e-3}
     for letter, start in zip("ab", starts):
         parameters |= {f"tone0_{letter}": start + OFF_BEFORE[1], f"tone90_{letter}": start + TONE_0[1],
                        f"off_{letter}": start + TONE_90[1]}
@@ -116,11 +120,14 @@ def run_deck(folder, name, transients, conditions=None):
     log = folder / f"trim_{name}.log"
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    errors = [line for line in log.read_text().splitlines() if "error" in line.lower()]
-    if result.returncode != 0 or errors:
+    if result.returncode != 0 or failures(log.read_text()):
         raise SystemExit(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
     draw = measure.read_values(folder / f"draw_{name}.txt")
     return draw, [measure.read_waveforms(folder / record) for record, _, _ in transients]
+
+
+def failures(text):
+    return [line for line in text.splitlines() if FAILURE.search(line)]
 
 
 def duty_errors(waves, lo, start, stop):

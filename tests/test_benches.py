@@ -696,6 +696,18 @@ def test_trim_main_draw_moved(tmp_path, monkeypatch, capsys):
     assert "lor_500m_db" not in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("line, failed", [
+    ("xdut.xcm_i.error                         0.732", False),
+    ("Error: no such vector v(bb_i_p)", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1e-08", True),
+    ("ERROR - measure error_i failed", True),
+    ("tran simulation(s) aborted", True),
+    ("Warning : voltage source vti3 has non-increasing PWL time points.", False),
+])
+def test_trim_failures(line, failed):
+    assert bool(trim.failures(f"Circuit: trim search\n{line}\nDone\n")) == failed
+
+
 def test_trim_main_needs_header(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.sp"))
