@@ -11,7 +11,7 @@ WORST_CROSSING := ss_hot_low_vdd
 MISMATCH_SAMPLES := 30
 MISMATCH_CORNER := ss_cold
 
-.PHONY: test unit gds signoff top trim-resolution crossings mismatch clean
+.PHONY: test unit gds plot signoff top trim-resolution crossings mismatch clean
 
 test: unit gds signoff
 
@@ -20,6 +20,9 @@ unit:
 
 gds:
 	$(LAYOUT_PYTHON) layout/mixer_core.py $(GDS)
+
+plot: gds
+	GDS=$(GDS) $(LAYOUT_PYTHON) layout/plot.py
 
 signoff: gds
 	for config in signoff/*.toml; do \
