@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 GDS := build/gds/mixer_core.gds
 
 CROSSING_CORNERS := ss_cold_low_rc ss_hot_low_vdd ff_hot_low_vdd ff_hot_low_vdd_high_rc ff_cold_low_rc tt_high_rc tt_low_rc
-CROSSING_BENCHES := lo_phase top gain supply supply_tone cmfb
+CROSSING_BENCHES := bias lo_phase top gain supply supply_tone cmfb
 WORST_CROSSING := ss_hot_low_vdd
 MISMATCH_SAMPLES := 30
 MISMATCH_CORNER := ss_cold
