@@ -38,20 +38,20 @@ trim-resolution:
 	mkdir -p build
 	set -o pipefail; signoff sim $(CONFIG) trim --corner tt --samples 0 | tee build/trim_resolution.log
 
-# each bench once at every crossing; benches run side by side, corners one after another
-# because a bench's run folder is shared by its corners
-crossings: $(addprefix build/crossings/,$(addsuffix .log,$(CROSSING_BENCHES) trim))
+# each bench once at every crossing, from a configuration a corner so that runs can go side by side
+CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).log))
 
-build/crossings/%.log: FORCE
-	mkdir -p build/crossings
-	rm -f $@
-	for corner in $(CROSSING_CORNERS); do \
-	  signoff sim $(CROSSINGS) $* --corner $$corner >> $@ 2>&1 || { echo "$* failed at $$corner" >> $@; exit 1; }; \
-	done
+crossings: $(CROSSING_RUNS) build/crossings/trim.$(WORST_CROSSING).log
 
-build/crossings/trim.log: FORCE
-	mkdir -p build/crossings
-	signoff sim $(CROSSINGS) trim --corner $(WORST_CROSSING) --samples 2 > $@ 2>&1
+build/crossings/%.toml: $(CROSSINGS) scripts/crossing_config.py
+	$(PYTHON) scripts/crossing_config.py $(CROSSINGS) $* $@
+
+build/crossings/trim.$(WORST_CROSSING).log: build/crossings/$(WORST_CROSSING).toml FORCE
+	signoff sim $< trim --corner $(WORST_CROSSING) --samples 2 > $@ 2>&1
+
+.SECONDEXPANSION:
+build/crossings/%.log: build/crossings/$$(word 2,$$(subst ., ,$$*)).toml FORCE
+	signoff sim $< $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --samples 0 > $@ 2>&1
 
 mismatch:
 	mkdir -p build/mismatch
