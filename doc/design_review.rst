@@ -91,12 +91,12 @@ The first cut, with every block as schematic transistors, was reviewed by readin
      - high
      - The V/R follower in bias_mirror sat in deep triode, because two NMOS gate-source voltages and a PMOS source-gate voltage do not fit in 1.71 V. The buffer reference ran 33 to 60 uA instead of 50 uA, and the LO swing at the quad gates moved from 0.415 to 0.602 V a side.
      - A buffer-tail reference that keeps every device saturated at 1.71 V over -40 to 105 C and follows only 1/R of the buffer loads.
-     - The operating-point check of the crossings run: each bias device at least 50 mV above vdsat, and each buffer tail within 15% of its 1/R value (doc/crossings.rst).
+     - bias_margin (every bias_mirror device at least 50 mV above vdsat) and buffer_reference (the buffer reference within 15% of its 1/R value) at every corner, from the bias bench, and the same bench in the crossings run (doc/crossings.rst).
    * - C2
      - high
      - The output common mode was set open loop by the tail less the bleed through the load, so it spanned 1.240 to 1.607 V over the crossings, amplified mirror mismatch (1.276 V on one ss_cold sample) and moved 180 mV with the supply.
      - cm_feedback closes a loop per channel on the bleed sources, with a target that is a fixed fraction of vdd.
-     - output_common_mode_low and output_common_mode_high with three samples at every corner, cmfb_phase_margin at every corner, the supply bench's output level after power-up (supply_common_mode_low and supply_common_mode_high), and the crossings run.
+     - output_common_mode_low and output_common_mode_high with three samples at every corner, cmfb_phase_margin at every corner, the supply bench's output level after power-up (power_up_common_mode_low and power_up_common_mode_high), and the crossings run.
    * - C3
      - high
      - At ss, 105 C and 1.71 V the gm devices fell 14 mV below vdsat at each lower-LO crossing, because their vdsat rises when hot while the gm drain follows the lower gate level down, and the gate-level replica's PMOS sources sat in triode.
@@ -155,10 +155,10 @@ The change that answered the first cut's review was reviewed by arithmetic befor
    * - D2
      - high
      - At 1.71 V an error amplifier whose inputs sit at 0.8 vdd cannot drive the bleed gates (0.41 to 0.71 V) directly.
-     - CMFB_D2_FIX
+     - cm_feedback divides the sensed level by four and takes its target as a fifth of vdd from the same resistor units, so a PMOS pair works near 0.35 V at its gates. Its output drives an NMOS sink that sets the current of the bleed master diode in gm_stage, so the loop needs no level at the bleed gates themselves.
      - cmfb_phase_margin and the output common-mode rows at every corner, and the crossings run.
    * - D3
      - medium
      - With the bleed-gate capacitor to vss, power-up starts with the bleed fully on and every switch off, where the loop's polarity is not assured, and above the loop's bandwidth a 10 mV supply tone at 10 MHz drives about 30 uA a side.
      - The bleed-gate capacitor returns to vdd. The supply bench ramps the supply with the bleed gates starting at vss and at vdd, and with ibias arriving late.
-     - supply_common_mode_low and supply_common_mode_high at every corner, and supply_tone_10m.
+     - power_up_common_mode_low and power_up_common_mode_high at every corner, and supply_tone_10m.
