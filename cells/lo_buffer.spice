@@ -116,13 +116,13 @@ xload3_p vdd stage3_p vss sky130_fd_pr__res_high_po w=2.85 l=8.39
 xload3_n vdd stage3_n vss sky130_fd_pr__res_high_po w=2.85 l=8.39
 
 * output stage
-* 2 x 525 uA, fully switched by the third stage
+* 2 x 650 uA, fully switched by the third stage
 xpair4_p drive_n stage3_p tail4 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xpair4_n drive_p stage3_n tail4 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xtail4 tail4 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=210 l=1 nf=42 ad=30.45 as=31.9 pd=222.2 ps=232.8
-* 470 ohm, 0.49 V differential
-xload4_p vdd drive_p vss sky130_fd_pr__res_high_po w=5.73 l=7.0
-xload4_n vdd drive_n vss sky130_fd_pr__res_high_po w=5.73 l=7.0
+xtail4 tail4 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=260 l=1 nf=52 ad=37.7 as=39.15 pd=275.08 ps=285.66
+* 380 ohm, 0.49 V differential; low, so the gates see about 2.2 x 380 ohm x 130 fF with the extracted core
+xload4_p vdd drive_p vss sky130_fd_pr__res_high_po w=5.73 l=5.4
+xload4_n vdd drive_n vss sky130_fd_pr__res_high_po w=5.73 l=5.4
 
 * output coupling
 * 1 pF with the bottom plate on the drain, 10 kohm to vgate (corner near 15 MHz)

@@ -60,3 +60,5 @@ The lo_phase bench gives these figures at LO 1 GHz, the slowest of the eight sin
 The swing at the quad gates is 0.435 to 0.532 V peak differential over the same ten corners, and the supply bench gives 13.3 mA for the whole macro at tt with the LO at 1 GHz.
 
 The added stages cost offset. Ten tt_mm seeds of the block bench at 1 GHz give an input-referred offset (pi A times the duty-cycle error, A = 200 mV) of 2.37 mV sigma, against 1.34 mV for the first cut on the same bench and seeds and the 1.5 mV budget. A third-stage pair of twice the width (w=32) gave 2.41 mV on eight seeds, so the pair's own area is not what sets it. This is not resolved yet. The trim bench at tt without mismatch still gives an LSB of 1.02 mV, monotonic over the codes.
+
+The figures above are with the schematic core. With the extracted core the quad gates carry about 27 fF more wiring each, and the first whole run gave 137 ps at tt and 174 ps at the crossing ss, 105 C, 1.71 V, high R. The output stage now runs 2 x 650 uA into 380 ohm, the same swing at a lower resistance, and the lo_phase bench gives 149 ps at that crossing with the extracted core. The macro draws about 1 mA more.
