@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work against the specification and its limits. Each finding below was fixed in the plan before the circuits were written, and each has the test or run that covers it here, or stands in the pending list until it has one.
+The architecture was reviewed before design work against the specification and its limits. Each finding below was fixed in the architecture before the circuits were written, and each has the test or run that covers it here, or stands in the pending list until it has one.
 
 .. list-table::
    :header-rows: 1
@@ -48,10 +48,10 @@ The plan was reviewed before design work against the specification and its limit
      - Gain is budgeted at every corner, and a V/R replica sets the buffer tails so their swing holds over resistor corners.
      - The gain rows gain_rf_1g and gain_rf_2g at every corner.
 
-Later cases against the plan
-----------------------------
+Later cases against the architecture
+------------------------------------
 
-Two more cases were worked against the plan by reading it, with nothing simulated. Both held, and both are covered here.
+Two more cases were worked against the architecture by reading it, with nothing simulated. Both held, and both are covered here.
 
 .. list-table::
    :header-rows: 1
