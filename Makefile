@@ -38,7 +38,9 @@ trim-resolution:
 	mkdir -p build
 	set -o pipefail; signoff sim $(CONFIG) trim --corner tt --samples 0 | tee build/trim_resolution.log
 
-# each bench once at every crossing, from a configuration a corner so that runs can go side by side
+# each bench once at every crossing, from a configuration a corner so that runs can go side by side;
+# a run is made again when a source changes
+SOURCES := $(wildcard cells/*.spice benches/* scripts/*.py layout/*.py)
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).log))
 
 crossings: $(CROSSING_RUNS) build/crossings/trim.$(WORST_CROSSING).log
@@ -46,11 +48,11 @@ crossings: $(CROSSING_RUNS) build/crossings/trim.$(WORST_CROSSING).log
 build/crossings/%.toml: $(CROSSINGS) scripts/crossing_config.py
 	$(PYTHON) scripts/crossing_config.py $(CROSSINGS) $* $@
 
-build/crossings/trim.$(WORST_CROSSING).log: build/crossings/$(WORST_CROSSING).toml FORCE
+build/crossings/trim.$(WORST_CROSSING).log: build/crossings/$(WORST_CROSSING).toml $(SOURCES) | gds
 	signoff sim $< trim --corner $(WORST_CROSSING) --samples 2 > $@ 2>&1
 
 .SECONDEXPANSION:
-build/crossings/%.log: build/crossings/$$(word 2,$$(subst ., ,$$*)).toml FORCE
+build/crossings/%.log: build/crossings/$$(word 2,$$(subst ., ,$$*)).toml $(SOURCES) | gds
 	signoff sim $< $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --samples 0 > $@ 2>&1
 
 mismatch:
@@ -58,7 +60,6 @@ mismatch:
 	set -o pipefail; signoff sim $(CONFIG) trim --corner $(MISMATCH_CORNER) --samples $(MISMATCH_SAMPLES) | tee build/mismatch/trim.log
 	$(PYTHON) scripts/distribution.py build/signoff/mixer.sim.trim/spec/values.csv | tee build/mismatch/distribution.txt
 
-FORCE:
 
 clean:
 	rm -rf build
