@@ -14,7 +14,8 @@ def main():
 
     # one corner a configuration, so that each corner's runs get a folder of their own
     lines = [f"# made by scripts/crossing_config.py from {source} for {corner}",
-             f'include = "{config["include"]}"', f'kind = "{config["kind"]}"', f'kit = "{config["kit"]}"', "",
+             f'include = "{config["include"]}"', f'kind = "{config["kind"]}"', f'kit = "{config["kit"]}"',
+             "# records, often run beside other work, so every time-out is tripled", "patience = 3", "",
              "[models]", f'no_liberty = "{config["models"]["no_liberty"]}"', "", "[[corner]]"]
     lines += [f"{key} = {value!r}" if isinstance(value, str) else f"{key} = {value}" for key, value in chosen[0].items()]
     target.parent.mkdir(parents=True, exist_ok=True)
