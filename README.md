@@ -45,7 +45,7 @@ The macro has no logic. The trim word is a static pin word, buffered by inverter
 | lo_p, lo_n | input | DC path to the source | LO, 500 MHz to 1 GHz, 4 dBm available from 50 ohm |
 | ibias | input | about 0.65 V | 50 uA sunk into the macro |
 | trim_i3..trim_i0, trim_q3..trim_q0 | input | CMOS, static | threshold trim of the I and Q lower-level buffers, code 8 is mid scale |
-| bb_i_p, bb_i_n, bb_q_p, bb_q_n | output | common mode OUT_CM_RANGE | baseband into the filter load (20 kohm across each pair, 1 pF to vss on each output) |
+| bb_i_p, bb_i_n, bb_q_p, bb_q_n | output | common mode 1.36 to 1.52 V | baseband into the filter load (20 kohm across each pair, 1 pF to vss on each output) |
 
 ## Layout
 
@@ -55,9 +55,36 @@ mixer_core measures 138.3 um by 182.8 um (25,276 um2). The Q channel is drawn on
 
 ## Results
 
-RESULTS_INTRO
+Every figure below comes from `signoff run signoff/mixer.toml` in the CI runs of commits 4bf859d and b4fc63f on fresh clones, which hold the same circuits. mixer_core is its extracted layout (capacitance only), and lo_network, lo_buffer, bias_mirror, cm_feedback and mixer_top are schematics with junction areas and estimated wire loads, so the source column reads "extracted core" for the rows that the specification judges with the drawn core. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high R and C) and ff_hot (ff, 1.89 V, 105 C, low R and C). Rows with mismatch use three fixed-seed samples at each corner, and the worst sample is given. The trim code is searched at 27 C and 1.8 V on each corner's process, passives and seed, and the rejection is recorded at the corner's own temperature and supply.
 
-RESULTS_TABLE
+| figure | limit | tt | worst | source |
+|---|---|---|---|---|
+| LO rejection after trim, LO 500 MHz | at least 26 dB | 41.7 dB | 41.2 dB (ss_cold, sample 2) | extracted core |
+| LO rejection after trim, LO 1 GHz | at least 26 dB | 38.2 dB | 37.9 dB (ss_cold, sample 2) | extracted core |
+| LO rejection at code 8, LO 500 MHz | printed | 41.6 dB | 41.1 dB (ss_cold, sample 2) | extracted core |
+| LO rejection at code 8, LO 1 GHz | printed | 37.3 dB | 37.1 dB (ss_cold, sample 2) | extracted core |
+| conversion gain, RF 1.0 GHz | at least 5 dB | 11.3 dB | 9.6 dB (ff_hot) | extracted core |
+| conversion gain, RF 2.0 GHz | at least 5 dB | 10.7 dB | 8.9 dB (ff_hot) | extracted core |
+| conversion gain, whole macro, RF 1.5 GHz | at least 5 dB | 11.0 dB | 9.3 dB (ff_hot) | extracted core |
+| conversion gain, core alone, RF 2.0 GHz | at least 5 dB | 9.9 dB | 7.6 dB (ff_hot) | extracted core |
+| LO phase error, 500 MHz to 1 GHz | at most 4 deg | 2.2 deg | 2.6 deg (ff_hot) | schematic with wire loads |
+| LO phase error with mismatch | at most 4 deg | 3.0 deg | 3.4 deg (ff_hot, sample 2) | schematic with wire loads |
+| LO edge at the quad gates, 10 to 90%, LO 1 GHz | at most 150 ps | 118 ps | 127 ps (ss_cold) | extracted core |
+| supply-tone rejection, 1 MHz, LO 500 MHz and 1 GHz | at least 35 dB | 53.5 dB | 53.2 dB (ss_cold, sample 2) | extracted core |
+| supply-tone rejection, 10 MHz, LO 500 MHz and 1 GHz | at least 35 dB | 56.4 dB | 54.5 dB (ss_cold, sample 3) | extracted core |
+| supply current, LO at 1 GHz | at most 17 mA | 15.0 mA | tt only | extracted core |
+| common-mode loop phase margin | at least 45 deg | 70.1 deg | 67.4 deg (ss_cold) | extracted core |
+| output common mode with mismatch | 1.3 to 1.6 V | 1.424 to 1.477 V | tt samples only, see below | extracted core |
+| output common mode after power-up | 1.3 to 1.6 V | 1.439 V | 1.365 V (ss_cold), 1.513 V (ff_hot) | extracted core |
+| stack margin over vdsat with mismatch | at least 0 mV | 155 mV | tt samples only, see below | extracted core |
+| bias_mirror margin over vdsat | at least 50 mV | 313 mV | 158 mV (ss_cold) | schematic |
+| buffer reference against 1/R | within 15% | 0.0% | -7.7% (ss_cold), +7.6% (ff_hot) | schematic |
+| DSB noise figure, estimate from .noise | stretch, at most 14 dB | 16.9 dB | 17.6 dB (ff_hot) | extracted core, estimate |
+| IIP3, RF 2 GHz | at least -10 dBm | not built | | model |
+| model against transistors, gain | at most 1 dB | not built | | model |
+| trim code against the model's optimum | at most 1 code | not built | | model |
+
+The core-alone gain comes from `signoff run signoff/mixer_core.toml` on commit f8655e7, whose core is the present one. The output common mode and stack margin rows with mismatch were judged at tt only in the first of the two runs, and their ss_cold and ff_hot samples reached their time-outs in the second, which ran beside the mismatch run. Without mismatch the top bench gave an output common mode of 1.367 V at ss_cold and 1.513 V at ff_hot and a stack margin of 115 and 106 mV there.
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. The noise bench holds both quads in one switching state with the gate levels from bias_mirror, leaves the LO buffers out, adds the thermal noise of the res_high_po loads and degeneration by hand (the kit's model of that resistor is noiseless), and scales by pi^2/8 for square-wave commutation.
 
@@ -80,6 +107,19 @@ The benches are plain ngspice decks in benches/, with their measurement in scrip
 
 The project is judged by `signoff`, a sign-off command installed on the machine (`signoff help`), which the project needs and does not contain. `signoff run signoff/mixer.toml` simulates every bench at the corners of the specification, with fixed-seed mismatch where a row asks for it, and holds each figure to the limits in signoff/mixer.limits.toml, an unchanged copy of the locked limits. mixer_core is simulated there as its extracted layout (parasitics = "c"). `signoff run signoff/mixer_core.toml` checks the drawn core alone: Magic and KLayout DRC, netgen LVS, extraction and one row on the core's own gain. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. While rows or parts are still open the verdict is SIGNOFF OPEN, and signoff/pending lists each open item with its reason. CI (.ci/run) installs what it needs, prints that list and runs `make test`.
 
-RUNTIME_TABLE
+Each bench's slowest run in the CI run of commit 4bf859d, with eight runs side by side on this eight-core machine, and the time-out that the configuration gives it:
+
+| bench | runs | slowest run | minutes |
+|---|---|---|---|
+| trim | 9 | 8.8 min | 25 |
+| supply_tone | 9 | 13.3 min | 35 |
+| gain | 3 | 6.5 min | 20 |
+| top | 12 | 3.5 min | 20 |
+| lo_phase | 12 | 2.9 min | 15 |
+| supply | 3, and 3 for the planted fault | 4.6 min | 25 |
+| cmfb, bias, noise | 3 each | under 0.5 min | default |
+| mixer_core (its own configuration) | 3 | 1.5 min | 10 |
+
+No whole CI run has been timed on an otherwise idle machine. The run of commit 4bf859d spent 32 minutes on the sign-off's benches while lower-priority record runs shared the machine, and was stopped during its fault check. The run of commit b4fc63f took 55 minutes with the mismatch run beside it, and its supply run and four top samples reached their time-outs, which also left the planted fault without a clean reference. The time-outs above were raised after it. The 30 minutes aimed at is not met.
 
 Tools: ngspice, Magic, netgen, KLayout with its Python module, Python 3 with NumPy and pytest, GNU make and signoff.
