@@ -40,6 +40,16 @@ def conversion_gain_db(waves, channel, rf_frequency, if_frequency, start, stop):
     return measure.db(abs(baseband) / abs(rf))
 
 
+def print_gains(waves, printed, label, settle, length):
+    lo, intermediate, rf = printed["lo_frequency"], printed["if_frequency"], printed["rf_frequency"]
+    start, stop = if_window(settle, (lo, intermediate, rf), length)
+    gains = {channel: conversion_gain_db(waves, channel, rf, intermediate, start, stop) for channel in CHANNELS}
+    for channel, gain in gains.items():
+        measure.print_figure(f"gain{label}_{channel}_db", gain)
+    measure.print_figure(f"gain{label}_db", measure.worst(gains)[1])
+    return start, stop
+
+
 def common_mode(waves, channel, start, stop):
     time = measure.series(waves, "time")
     level = (node(waves, f"bb_{channel}_p") + node(waves, f"bb_{channel}_n")) / 2

@@ -35,7 +35,6 @@ TONE_90 = (60e-9, 80e-9)
 OFF_AFTER = (90e-9, 110e-9)
 BLOCK = OFF_AFTER[1]
 WANTED = (10e-9, 110e-9)
-DUTY_WINDOW = 20e-9
 
 # ngspice's own words for a run that went wrong; node names such as xcm_i.error are not among them
 FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such vector", re.I)
