@@ -256,21 +256,30 @@ def capacitor(w, l, name, shift):
 # the q channel on the right half; the i channel is its mirror
 class Channel:
     shared = ["vss", "vdd", "vg_gm"]
-    own = ["gate_p", "gate_n", "source_p", "source_n", "gm_p", "gm_n", "mid_p", "mid_n",
-           "bb_p", "bb_n", "itail", "ibleed", "lol_p", "lol_n", "lou_p", "lou_n"]
+    # a vss shield between groups, so each net of a pair has the same neighbours
+    groups = [["gate_p", "gate_n"], ["source_p", "source_n"], ["gm_p", "gm_n"], ["mid_p", "mid_n"],
+              ["bb_p", "bb_n"], ["itail"], ["ibleed"], ["lol_p", "lol_n"], ["lou_p", "lou_n"]]
+    own = [net for group in groups for net in group]
     ports = ["bb_p", "bb_n", "itail", "ibleed", "lol_p", "lol_n", "lou_p", "lou_n"]
 
     def __init__(self):
         self.sheet = Sheet("mixer_channel")
         self.track_x = {}
+        self.shields = []
+        order = list(self.shared)
+        for group in self.groups:
+            self.shields.append(f"shield{len(self.shields)}")
+            order += [self.shields[-1]] + group
+        self.shields.append(f"shield{len(self.shields)}")
+        order.append(self.shields[-1])
         x = 0
-        for net in self.shared + self.own:
+        for net in order:
             width = 1000 if net in ("vss", "vdd") else 400
             x += TRACK_SPACE + width // 2
             self.track_x[net] = (x, width)
             x += width // 2
         self.device_x = x + 1500
-        self.pins = {net: [] for net in self.track_x}
+        self.pins = {net: [] for net in self.track_x if net not in self.shields}
         self.pins["rf_p"] = []
         self.pins["rf_n"] = []
 
@@ -278,8 +287,8 @@ class Channel:
         self.pins[net].append((x, y))
 
     def buses(self, bus_y, box):
-        for net, y in bus_y.items():
-            self.pin(net, box[0], y)
+        for key, y in bus_y.items():
+            self.pin(key.split("#")[0], box[0], y)
 
     def draw(self):
         s = self.sheet
@@ -348,7 +357,8 @@ class Channel:
         order = [unit_p, unit_n, unit_n, unit_p, unit_p, unit_n, unit_n, unit_p]
         bus_y, box = finger_row(s, x0, y, "n", 6000, 150, order,
                                 {"gate_p": "top", "gate_n": "bottom"},
-                                ["gm_p", "gm_n", "gate_p"], ["source_p", "source_n", "gate_n", "vss"], "vss")
+                                ["gm_p", "gm_n", "vss#1", "gate_p", "vss#2"],
+                                ["source_p", "source_n", "vss#3", "gate_n", "vss"], "vss")
         self.buses(bus_y, box)
         y = box[3] + 2000
 
@@ -357,14 +367,15 @@ class Channel:
             inputs = ("gm_p", "gm_n") if level == "lower" else ("mid_p", "mid_n")
             outputs = ("mid_p", "mid_n") if level == "lower" else ("bb_p", "bb_n")
             lo = ("lol_p", "lol_n") if level == "lower" else ("lou_p", "lou_n")
-            strips = []
-            for k in range(4):
-                strips += [outputs[0], inputs[0], outputs[1], inputs[1]]
-            strips.append(outputs[0])
-            gate_nets = [lo[k % 2] for k in range(16)]
-            bus_y, box = finger_row(s, x0, y, "n", 5000, 150, [(strips, gate_nets)],
-                                    {lo[0]: "top", lo[1]: "bottom"},
-                                    [outputs[0], outputs[1], lo[0]], [inputs[0], inputs[1], lo[1], "vss"], "vss")
+            gate_nets = [lo[k % 2] for k in range(8)]
+            islands = []
+            for a, b in ((0, 1), (1, 0)):
+                strips = [outputs[a], inputs[a], outputs[b], inputs[b]] * 2 + [outputs[a]]
+                islands.append((strips, gate_nets))
+            # each lo bus between two vss buses
+            bus_y, box = finger_row(s, x0, y, "n", 5000, 150, islands, {lo[0]: "top", lo[1]: "bottom"},
+                                    [outputs[0], outputs[1], "vss#1", lo[0], "vss#2"],
+                                    [inputs[0], inputs[1], "vss#3", lo[1], "vss"], "vss")
             self.buses(bus_y, box)
             y = box[3] + 2000
 
@@ -413,6 +424,12 @@ class Channel:
 
     def route(self):
         s = self.sheet
+        low = min(y for pins in self.pins.values() for _, y in pins) - 400
+        for shield in self.shields:
+            tx, width = self.track_x[shield]
+            s.box("m3", tx - width // 2, low, tx + width // 2, self.top)
+            for _, y in self.pins["vss"]:
+                s.via2(tx, y)
         for net, pins in self.pins.items():
             if not pins:
                 continue
