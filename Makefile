@@ -37,11 +37,9 @@ top:
 trim-resolution:
 	mkdir -p build/resolution
 	# the bench's own floor: the schematic core, whose p and n sides are alike by construction
-	sed -e '/^layout = /d' -e '/^parasitics = /d' benches/mixer.benches.toml > build/resolution/schematic.benches.toml
-	sed -e 's#benches/mixer.benches.toml#build/resolution/schematic.benches.toml#' $(CONFIG) > build/resolution/schematic.toml
-	set -o pipefail; signoff sim build/resolution/schematic.toml trim --corner tt --samples 0 | tee build/resolution/schematic.log
-	# the drawn core's own systematic residual, the same bench on the extracted core
-	set -o pipefail; signoff sim $(CONFIG) trim --corner tt --samples 0 | tee build/resolution/extracted.log
+	set -o pipefail; signoff sim $(CONFIG) trim --corner tt --samples 0 --schematic --out build/resolution/schematic | tee build/resolution/schematic.log
+	# the drawn core's own systematic residual: the same bench on the extracted core
+	set -o pipefail; signoff sim $(CONFIG) trim --corner tt --samples 0 --out build/resolution/extracted | tee build/resolution/extracted.log
 
 # each bench once at every crossing, from a configuration a corner so that runs can go side by side;
 # a run is made again when a source changes
