@@ -60,8 +60,10 @@ build/crossings/%.log: build/crossings/$$(word 2,$$(subst ., ,$$*)).toml $(SOURC
 
 mismatch:
 	mkdir -p build/mismatch
-	set -o pipefail; signoff sim $(CONFIG) trim --corner $(MISMATCH_CORNER) --samples $(MISMATCH_SAMPLES) | tee build/mismatch/trim.log
-	$(PYTHON) scripts/distribution.py build/signoff/mixer.sim.trim/spec/values.csv | tee build/mismatch/distribution.txt
+	# the distribution is written even while a trim row stands open, and the run's exit status is kept
+	set -o pipefail; signoff sim $(CONFIG) trim --corner $(MISMATCH_CORNER) --samples $(MISMATCH_SAMPLES) | tee build/mismatch/trim.log; \
+	status=$$?; $(PYTHON) scripts/distribution.py build/signoff/mixer.sim.trim/spec/values.csv | tee build/mismatch/distribution.txt || exit 1; \
+	exit $$status
 
 
 clean:
