@@ -43,10 +43,11 @@ trim-resolution:
 
 # each bench once at every crossing, from a configuration a corner so that runs can go side by side;
 # a run is made again when a source changes
-SOURCES := $(wildcard cells/*.spice benches/* scripts/*.py layout/*.py)
+SOURCES := $(filter-out scripts/crossing_table.py scripts/distribution.py,$(wildcard cells/*.spice benches/* scripts/*.py layout/*.py))
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).log))
 
 crossings: $(CROSSING_RUNS) build/crossings/trim.$(WORST_CROSSING).log
+	$(PYTHON) scripts/crossing_table.py build/crossings $(CROSSING_CORNERS) > build/crossings/table.rst
 
 build/crossings/%.toml: $(CROSSINGS) scripts/crossing_config.py
 	$(PYTHON) scripts/crossing_config.py $(CROSSINGS) $* $@

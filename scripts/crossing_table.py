@@ -13,7 +13,8 @@ SHOWN = {
     "cmfb": ["phase_margin_deg", "unity_gain_mhz"],
     "trim": ["code_i", "code_q", "lor_pre_500m_db", "lor_500m_db", "lor_pre_1g_db", "lor_1g_db"],
 }
-SUMMARY = re.compile(r"^(\w+) (\w+): (.*)$")
+# "bench corner: a=1, b=2", or over samples "bench corner mismatch: a=1..3(sigma 0.5), ..."
+SUMMARY = re.compile(r"^(\w+) (\w+)( mismatch)?: (.*)$")
 
 
 def read_log(path, bench):
@@ -24,10 +25,10 @@ def read_log(path, bench):
         if not match or match.group(1) != bench:
             continue
         figures = {}
-        for item in match.group(3).split(", "):
+        for item in match.group(4).split(", "):
             name, _, value = item.partition("=")
-            figures[name.strip()] = value.strip()
-        runs[match.group(2)] = figures
+            figures[name.strip()] = value.split("(")[0].strip()
+        runs[match.group(2) + (", lowest..highest over samples" if match.group(3) else "")] = figures
     return runs
 
 

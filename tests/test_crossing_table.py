@@ -22,3 +22,10 @@ def test_table_says_what_is_missing(tmp_path):
     assert "not printed" in text
     assert "no figures, see the log" in text
     assert "   * - ss_cold_low_rc\n     - not run" in text
+
+
+def test_samples_give_their_range(tmp_path):
+    log = tmp_path / "trim.ss_hot_low_vdd.log"
+    log.write_text("trim ss_hot_low_vdd mismatch: code_i=8..9(sigma 0.7), lor_1g_db=37.2..40.1(sigma 2.05)\n")
+    runs = crossing_table.read_log(log, "trim")
+    assert runs == {"ss_hot_low_vdd, lowest..highest over samples": {"code_i": "8..9", "lor_1g_db": "37.2..40.1"}}

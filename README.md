@@ -51,7 +51,7 @@ The macro has no logic. The trim word is a static pin word, buffered by inverter
 
 ![mixer_core layout](doc/mixer_core_layout.png)
 
-mixer_core measures 138.3 um by 182.8 um (25,276 um2). The Q channel is drawn once and the I channel is its mirror. Each gm pair is laid out in two-finger units in ABBA order with dummies, the tail and bleed halves are interleaved around their diodes, and each quad is one strip of sixteen fingers with its four switches interleaved finger by finger. Every NMOS row has a p-tap guard ring and the bleeds an n-tap ring. `make gds` writes build/gds/mixer_core.gds, and `make plot` makes the picture above from it.
+mixer_core measures 154.3 um by 190.0 um (29,311 um2). The Q channel is drawn once and the I channel is its mirror. Each gm pair is laid out in two-finger units in ABBA order with dummies, the tail and bleed halves are interleaved around their diodes, and each quad is two islands of eight fingers with p and n swapped between them, its four switches interleaved finger by finger, so both outputs carry the same diffusion. Each net runs on its own m3 track, with a vss shield track between every pair of tracks, and each LO bus and gm gate bus lies between two vss buses, so the p and n sides of every pair see the same neighbours (doc/failures/mixer_core_lo_asymmetry.rst gives the LO rejection this is worth). Every NMOS row has a p-tap guard ring and the bleeds an n-tap ring. `make gds` writes build/gds/mixer_core.gds, and `make plot` makes the picture above from it.
 
 ## Results
 
@@ -88,7 +88,7 @@ The core-alone gain comes from `signoff run signoff/mixer_core.toml` on commit f
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. The noise bench holds both quads in one switching state with the gate levels from bias_mirror, leaves the LO buffers out, adds the thermal noise of the res_high_po loads and degeneration by hand (the kit's model of that resistor is noiseless), and scales by pi^2/8 for square-wave commutation.
 
-The runs outside CI are recorded in doc/: the crossings of the specification's ranges (doc/crossings.rst), 30 mismatch samples of the trim rows at ss_cold (doc/mismatch.rst) and the trim bench's resolution with mismatch off (doc/trim_resolution.rst). The open items, each with its reason, are in signoff/pending.
+The runs outside CI are recorded in doc/: the crossings of the specification's ranges (doc/crossings.rst), 30 mismatch samples of the trim rows at ss_cold (doc/mismatch.rst) and the trim bench's resolution with mismatch off (doc/trim_resolution.rst: 66.7 dB on the schematic core, the bench's floor, and 54.2 dB on the extracted core). The open items, each with its reason, are in signoff/pending.
 
 ## Running
 
@@ -98,7 +98,7 @@ make gds              # the drawn core, build/gds/mixer_core.gds
 make test             # unit tests, the core's GDS, then signoff run on each configuration in signoff/
 make crossings        # each block's shortest bench at the crossings of the ranges (about 40 minutes)
 make mismatch         # the trim rows with 30 samples at ss_cold
-make trim-resolution  # the trim bench at tt with mismatch off
+make trim-resolution  # the trim bench at tt with mismatch off, on the schematic and the extracted core
 ```
 
 The benches are plain ngspice decks in benches/, with their measurement in scripts/ (Python with NumPy). Three block benches stand outside the sign-off configuration and run with plain ngspice from benches/ (`ngspice -b lo_network_ac.sp`, `lo_buffer_tran.sp`, `lo_buffer_trim.sp`). Design failures met on the way, with their causes and fixes, are in doc/failures/.
@@ -120,6 +120,6 @@ Each bench's slowest run in the CI run of commit 4bf859d, with eight runs side b
 | cmfb, bias, noise | 3 each | under 0.5 min | default |
 | mixer_core (its own configuration) | 3 | 1.5 min | 10 |
 
-No whole CI run has been timed on an otherwise idle machine. The run of commit 4bf859d spent 32 minutes on the sign-off's benches while lower-priority record runs shared the machine, and was stopped during its fault check. The run of commit b4fc63f took 55 minutes with the mismatch run beside it, and its supply run and four top samples reached their time-outs, which also left the planted fault without a clean reference. The time-outs above were raised after it. The 30 minutes aimed at is not met.
+The landing CI run of commit 2433ab1, on a fresh clone, took 2507 s (41.8 minutes) in all, under the 60 minutes that bound it and over the 30 minutes aimed at.
 
 Tools: ngspice, Magic, netgen, KLayout with its Python module, Python 3 with NumPy and pytest, GNU make and signoff.
