@@ -11,7 +11,7 @@ WORST_CROSSING := ss_hot_low_vdd
 MISMATCH_SAMPLES := 30
 MISMATCH_CORNER := ss_cold
 
-.PHONY: test unit gds plot signoff top trim-resolution crossings mismatch clean
+.PHONY: test unit gds plot signoff top trim trim-resolution crossings mismatch clean
 
 test: unit gds signoff
 
@@ -34,6 +34,13 @@ top:
 	signoff sim $(CONFIG) top --corner tt
 
 # mismatch off at tt: the bench's own floor for lo rejection
+trim:
+	mkdir -p build/trim
+	# the report is written even while a trim row stands open, and the run's exit status is kept
+	set -o pipefail; signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --samples 3 --out build/trim | tee build/trim.log; \
+	status=$$?; $(PYTHON) scripts/trim_report.py build/trim $$(git rev-parse --short HEAD) doc/trim.rst doc/trim_lor.png || exit 1; \
+	exit $$status
+
 trim-resolution:
 	mkdir -p build/resolution
 	# the bench's own floor: the schematic core, whose p and n sides are alike by construction

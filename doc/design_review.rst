@@ -31,7 +31,7 @@ The architecture was reviewed before design work against the specification and i
      - high
      - Model trim terms taken from a separate buffer deck get another mismatch draw, so the model's and the transistors' optimum codes agree within one code only about once in three per channel.
      - The model's terms are probed on the macro's own instances in the same run.
-     - Not covered yet. The model is not built, so trim_code_agreement and the deliberate-offset test stand in the pending list.
+     - trim_code_agreement: the trim bench probes the model's duty-cycle errors and dac weights in its own search deck, on the same draw, and prints code_step against the model's optimum. The deliberate-offset test is not built yet and stands in the pending list.
    * - R5
      - high
      - The trim bench needed 18 to 20 transients and about 270 core-minutes, over CI's limit on two cores, and a 1.3 to 1.8 mV DC shift sits near ngspice's default tolerance.
@@ -66,7 +66,7 @@ Two more cases were worked against the architecture by reading it, with nothing 
      - medium
      - An IIP3 taken from gm_stage alone can read near 0 dBm while the whole path is limited by the switches, which carry only 40% of the tail. Two -20 dBm tones peak at 0.39 mA a side against 0.3 mA of switch current, and the switches' current-dependent source impedance distorts at 2 GHz well below that.
      - The model's third-order term is taken from a two-tone transient of mixer_core at RF 2 GHz with both quad levels switching and the filter load, at each corner, never from gm_stage alone. On the first cut's transistors that path gave -3.9 dBm at ss_cold, -2.5 dBm at tt and -1.1 dBm at ff_hot.
-     - iip3_rf_2g, from the model, which is not built yet and stands in the pending list with this rule in its reason.
+     - iip3_rf_2g, from the model, at every corner. The model bench (scripts/model_bench.py) takes the third-order term from a two-tone transient of the whole macro at 2.005 and 2.010 GHz, -20 dBm a tone, with the extracted core, both levels switching and the filter load, and the model's own two-tone run prints model.iip3_dbm.
    * - R9
      - medium
      - Supply-tone rejection measured with the LO at 500 MHz only can pass while 1 GHz fails, because the edge shift per volt of supply and the LO leakage into the RF source both grow with the LO frequency, by up to 12 dB on the budget.
@@ -162,3 +162,8 @@ The change that answered the first cut's review was reviewed by arithmetic befor
      - With the bleed-gate capacitor to vss, power-up starts with the bleed fully on and every switch off, where the loop's polarity is not assured, and above the loop's bandwidth a 10 mV supply tone at 10 MHz drives about 30 uA a side.
      - The bleed-gate capacitor returns to vdd. The supply bench ramps the supply with the bleed gates starting at vss and at vdd, and with ibias arriving late.
      - power_up_common_mode_low and power_up_common_mode_high at every corner, and supply_tone_10m.
+   * - D4
+     - medium
+     - trim_code_agreement would compare a transistor code searched at 27 C and 1.8 V with model terms taken at the corner's temperature and supply; about 2 LSB moved between tt and ss_cold on one seed.
+     - The model's trim terms are probed in the trim bench's own search deck at the search's 27 C and 1.8 V; the model bench takes its gain and third-order terms at the corner's own temperature and supply.
+     - trim_code_agreement at every corner with three samples.

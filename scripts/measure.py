@@ -1,6 +1,24 @@
 import math
+import re
+import subprocess
 
 import numpy as np
+
+# ngspice's own words for a run that went wrong; node names such as xcm_i.error are not among them
+FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such vector", re.I)
+
+
+def failures(text):
+    return [line for line in text.splitlines() if FAILURE.search(line)]
+
+
+def run_ngspice(deck):
+    # one batch run in the deck's own folder; a non-zero exit or any failure line voids it
+    log = deck.with_suffix(".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0 or failures(log.read_text()):
+        raise SystemExit(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
 
 
 def _number(text):

@@ -1,21 +1,27 @@
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import measure
+import model
+import model_bench
 from baseband import CHANNELS, differential, if_window, run_folder
 
 ROOT = Path(__file__).resolve().parent.parent
 LO_FREQUENCIES = {"500m": 500e6, "1g": 1e9}
 SEARCH_CODES = (4, 8, 12)
 MID_CODE = 8
+# the rf tones' amplitude across the termination, arf of the trim deck
+ARF = 14.142e-3
 BEAT = 20e6
 INTERMEDIATE = 10e6
 SEARCH_INTERMEDIATE = 40e6
 BUFFERS = ("lo0", "lo45", "lo90", "lo135")
-SAVED = ["bb_i_p", "bb_i_n", "bb_q_p", "bb_q_n"] + [f"xdut.{buffer}_{side}" for buffer in BUFFERS for side in "pn"]
+# the lower buffers' trimmed stage, whose slope refers the trim dac's weight to a duty error
+TRIMMED = {"i": "xbuf0", "q": "xbuf45"}
+ONE_HOT = (0, 1, 2, 4, 8)
+SAVED = (["bb_i_p", "bb_i_n", "bb_q_p", "bb_q_n"] + [f"xdut.{buffer}_{side}" for buffer in BUFFERS for side in "pn"]
+         + [f"xdut.{instance}.stage2_{side}" for instance in TRIMMED.values() for side in "pn"])
 
 # production trim conditions
 SEARCH_TEMPERATURE = 27
@@ -36,8 +42,6 @@ OFF_AFTER = (90e-9, 110e-9)
 BLOCK = OFF_AFTER[1]
 WANTED = (10e-9, 110e-9)
 
-# ngspice's own words for a run that went wrong; node names such as xcm_i.error are not among them
-FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such vector", re.I)
 
 
 def code_bits(code_i, code_q, segment):
@@ -98,12 +102,24 @@ def draw_check_lines(name):
     return lines
 
 
-def run_deck(folder, name, transients, conditions=None):
+def one_hot_lines():
+    # the model's dac weights: the trimmed stage's offset at each one-hot code, at the trim conditions
+    lines = []
+    for code in ONE_HOT:
+        lines += [f"alterparam {parameter}={value}" for parameter, value in code_parameters([(code, code)]).items()]
+        lines += [f"alterparam vdd={SEARCH_SUPPLY}", "reset", f"option temp={SEARCH_TEMPERATURE}", "op"]
+        lines += [f"let stage2_{channel} = v(xdut.{instance}.stage2_p) - v(xdut.{instance}.stage2_n)"
+                  for channel, instance in TRIMMED.items()]
+        lines += [f"print stage2_i stage2_q > one_hot_{code}.txt"]
+    return lines
+
+
+def run_deck(folder, name, transients, conditions=None, extra=()):
     lines = [f"* trim {name}", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {ROOT}/cells/mixer_top.spice", f".include {ROOT}/benches/trim_body.sp", ".option num_threads=1",
              "* dc shifts of a millivolt on outputs near 1.4 v", ".option reltol=1e-4",
              ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
-    lines += draw_check_lines(name)
+    lines += draw_check_lines(name) + list(extra)
     for record, parameters, stop in transients:
         lines += [f"alterparam {parameter}={value:.9g}" for parameter, value in parameters.items()]
         if conditions:
@@ -116,17 +132,9 @@ def run_deck(folder, name, transients, conditions=None):
     deck = folder / f"trim_{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
 
-    log = folder / f"trim_{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0 or failures(log.read_text()):
-        raise SystemExit(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
+    measure.run_ngspice(deck)
     draw = measure.read_values(folder / f"draw_{name}.txt")
     return draw, [measure.read_waveforms(folder / record) for record, _, _ in transients]
-
-
-def failures(text):
-    return [line for line in text.splitlines() if FAILURE.search(line)]
 
 
 def duty_errors(waves, lo, start, stop):
@@ -141,9 +149,9 @@ def search(folder):
     for label, lo in LO_FREQUENCIES.items():
         parameters, stop = search_transient(lo)
         transients.append((f"search_{label}.txt", parameters, stop))
-    draw, records = run_deck(folder, "search", transients, (SEARCH_TEMPERATURE, SEARCH_SUPPLY))
+    draw, records = run_deck(folder, "search", transients, (SEARCH_TEMPERATURE, SEARCH_SUPPLY), one_hot_lines())
 
-    vectors, wanted, duties = {}, {}, {}
+    vectors, wanted, duties, slopes = {}, {}, {}, {}
     for (label, lo), waves in zip(LO_FREQUENCIES.items(), records):
         time = measure.series(waves, "time")
         for code, (start, stop) in zip(SEARCH_CODES, search_windows()):
@@ -153,7 +161,37 @@ def search(folder):
                 wanted[label, channel, code] = abs(measure.phasor(time, output, SEARCH_INTERMEDIATE, start, stop))
             if code == MID_CODE:
                 duties[label] = duty_errors(waves, lo, start, stop)
-    return draw, vectors, wanted, duties
+                for channel, instance in TRIMMED.items():
+                    stage2 = differential(waves, f"xdut.{instance}.stage2_p", f"xdut.{instance}.stage2_n")
+                    slopes[f"slope_{channel}_{label}"] = model_bench.crossing_slope(time, stage2, start, stop)
+    return draw, vectors, wanted, duties, slopes
+
+
+def model_optimum(folder, wanted, duties, slopes):
+    # the model's terms from this run at the trim conditions: duty errors at code 8 and the dac's weights;
+    # the gain and rf pole from the wanted tone at both lo frequencies, which set how the two weigh
+    rf = {label: 2 * lo + SEARCH_INTERMEDIATE for label, lo in LO_FREQUENCIES.items()}
+    gains = {rf[label]: min(wanted[label, channel, MID_CODE] for channel in CHANNELS) / ARF for label in LO_FREQUENCIES}
+    low_frequency, rf_pole = model_bench.fit_pole(gains)
+    terms = {"gain_db": measure.db(low_frequency), "rf_pole_hz": min(rf_pole, 1e12),
+             # neither the output pole nor the third-order term moves the optimum at -30 dBm
+             "if_pole_hz": 1e12, "vip3_v": 10.0}
+    terms |= {f"duty_{buffer}_{label}": duties[label][buffer] for label in LO_FREQUENCIES for buffer in BUFFERS}
+    terms |= model_bench.weights(folder, slopes)
+    path = folder / "model_terms.txt"
+    model.write_terms(path, terms)
+    # 64 steps a period hold the model's rejection within 0.1 dB, far finer than one code
+    figures = model.run_model(folder / "model_build", path, "lor", steps=64)
+    write_curves(folder / "model_lor.csv", {(label, channel, code): figures[f"lor_{label}_{channel}_{code}_db"]
+                                           for label in LO_FREQUENCIES for channel in CHANNELS for code in range(16)})
+    return {channel: figures[f"opt_{channel}"] for channel in CHANNELS}
+
+
+def write_curves(path, figures):
+    # lo rejection against code, for make trim's report
+    lines = ["lo,channel,code,lor_db"] + [f"{label},{channel},{code},{value:.4f}"
+                                           for (label, channel, code), value in sorted(figures.items())]
+    path.write_text("\n".join(lines) + "\n")
 
 
 def choose_code(vectors, wanted, channel):
@@ -220,10 +258,15 @@ def main():
         if not os.environ.get(variable):
             raise SystemExit(f"{variable} is not set")
 
-    search_draw, vectors, wanted, duties = search(folder)
+    search_draw, vectors, wanted, duties, slopes = search(folder)
     codes = {channel: choose_code(vectors, wanted, channel) for channel in CHANNELS}
+    write_curves(folder / "search_lor.csv", {(label, channel, code): measure.db(wanted[label, channel, code] / abs(vector))
+                                             for (label, channel, code), vector in vectors.items()})
+    optimum = model_optimum(folder, wanted, duties, slopes)
     for channel, code in codes.items():
         measure.print_figure(f"code_{channel}", code)
+        measure.print_figure(f"model_code_{channel}", optimum[channel])
+    measure.print_figure("code_step", max(abs(codes[channel] - optimum[channel]) for channel in CHANNELS))
     for label in LO_FREQUENCIES:
         for buffer, duty in duties[label].items():
             measure.print_figure(f"duty_{buffer}_{label}_pct", 100 * duty)

@@ -593,10 +593,23 @@ def test_choose_code(zeros, amplitudes, expected):
 # a synthetic macro: the lo tone's dc shift is a straight line in the code, as a vector
 # whose real part shows with the tone at 0 degrees and imaginary part at 90 degrees.
 # the outputs follow the code and tone schedule 2 ns late.
+# the trimmed stage swings STAGE2 volts peak; each trim unit shifts it by UNIT volts, so a code
+# moves the lower buffer's duty by UNIT / (pi STAGE2), and the lower duty error at code 8 puts the
+# model's optimum at the line's zero; the upper level keeps a small error of its own
+STAGE2 = 0.2
+UNIT = 1e-3
+
+
 class Macro:
-    def __init__(self, lines, wanted, drift=2e3):
+    def __init__(self, lines, wanted, drift=2e3, zeros=None):
         self.lines, self.wanted, self.drift = lines, wanted, drift
+        self.zeros = zeros or {"i": 8.0, "q": 8.0}
         self.calls = []
+
+    def duties(self):
+        step = UNIT / (math.pi * STAGE2)
+        return {"lo0": -(self.zeros["i"] - 8) * step, "lo45": -(self.zeros["q"] - 8) * step,
+                "lo90": 1e-3, "lo135": -1e-3}
 
     def shift(self, label, channel, code):
         intercept, slope = self.lines[label][channel]
@@ -629,13 +642,19 @@ class Macro:
         prefix = "ti" if channel == "i" else "tq"
         return sum(parameters[f"{prefix}{bit}_{segment}"] << bit for bit in range(4))
 
-    def run_deck(self, folder, name, transients, conditions=None):
+    def run_deck(self, folder, name, transients, conditions=None, extra=()):
         self.calls.append((name, conditions))
+        if extra:
+            for code in trim.ONE_HOT:
+                write_values(folder / f"one_hot_{code}.txt", {"stage2_i": UNIT * code, "stage2_q": UNIT * code})
         records = []
         for record_name, parameters, stop in transients:
             label = {500e6: "500m", 1e9: "1g"}[parameters["flo"]]
             time = grid(stop, 25e-12)
-            nodes = buffer_nodes(time, parameters["flo"], (0, 45, 90, 135))
+            nodes = buffer_nodes(time, parameters["flo"], (0, 45, 90, 135), self.duties())
+            for instance, lag in zip(trim.TRIMMED.values(), (0, 45)):
+                nodes[f"xdut.{instance}.stage2_p"], nodes[f"xdut.{instance}.stage2_n"] = split(
+                    1.2, tone(time, STAGE2, parameters["flo"], -lag))
             for channel in baseband.CHANNELS:
                 nodes[f"bb_{channel}_p"], nodes[f"bb_{channel}_n"] = split(
                     1.43, self.output(time, label, channel, parameters))
@@ -659,7 +678,7 @@ def macro_lines(zero_i, zero_q, miss_i, miss_q):
 ])
 def test_trim_main(tmp_path, monkeypatch, capsys, zero_i, zero_q, miss_i, miss_q, wanted_i, wanted_q):
     wanted = {label: {"i": wanted_i, "q": wanted_q} for label in trim.LO_FREQUENCIES}
-    macro = Macro(macro_lines(zero_i, zero_q, miss_i, miss_q), wanted)
+    macro = Macro(macro_lines(zero_i, zero_q, miss_i, miss_q), wanted, zeros={"i": zero_i, "q": zero_q})
     monkeypatch.setattr(trim, "run_deck", macro.run_deck)
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.sp"))
@@ -667,6 +686,8 @@ def test_trim_main(tmp_path, monkeypatch, capsys, zero_i, zero_q, miss_i, miss_q
 
     codes = {"i": round(zero_i), "q": round(zero_q)}
     assert printed["code_i"] == codes["i"] and printed["code_q"] == codes["q"]
+    assert printed["model_code_i"] == codes["i"] and printed["model_code_q"] == codes["q"]
+    assert printed["code_step"] == 0
     assert macro.calls == [("search", (trim.SEARCH_TEMPERATURE, trim.SEARCH_SUPPLY)), ("record", None)]
     for label in trim.LO_FREQUENCIES:
         before, after = {}, {}
@@ -677,7 +698,7 @@ def test_trim_main(tmp_path, monkeypatch, capsys, zero_i, zero_q, miss_i, miss_q
             assert printed[f"lor_{label}_{channel}_db"] == pytest.approx(after[channel], abs=0.05)
         assert printed[f"lor_pre_{label}_db"] == pytest.approx(min(before.values()), abs=0.05)
         assert printed[f"lor_{label}_db"] == pytest.approx(min(after.values()), abs=0.05)
-        assert printed[f"duty_lo0_{label}_pct"] == pytest.approx(0, abs=0.01)
+        assert printed[f"duty_lo0_{label}_pct"] == pytest.approx(100 * macro.duties()["lo0"], abs=0.01)
 
 
 def test_trim_main_draw_moved(tmp_path, monkeypatch, capsys):
@@ -685,8 +706,8 @@ def test_trim_main_draw_moved(tmp_path, monkeypatch, capsys):
     macro = Macro(macro_lines(6.0, 10.0, 0.05, 0.2), wanted)
     draws = iter([{"offset_i": 1.25e-3, "offset_q": -0.5e-3}, {"offset_i": 1.35e-3, "offset_q": -0.5e-3}])
 
-    def run_deck(folder, name, transients, conditions=None):
-        return next(draws), macro.run_deck(folder, name, transients, conditions)[1]
+    def run_deck(folder, name, transients, conditions=None, extra=()):
+        return next(draws), macro.run_deck(folder, name, transients, conditions, extra)[1]
     monkeypatch.setattr(trim, "run_deck", run_deck)
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.sp"))
@@ -704,8 +725,8 @@ def test_trim_main_draw_moved(tmp_path, monkeypatch, capsys):
     ("tran simulation(s) aborted", True),
     ("Warning : voltage source vti3 has non-increasing PWL time points.", False),
 ])
-def test_trim_failures(line, failed):
-    assert bool(trim.failures(f"Circuit: trim search\n{line}\nDone\n")) == failed
+def test_ngspice_failures(line, failed):
+    assert bool(measure.failures(f"Circuit: trim search\n{line}\nDone\n")) == failed
 
 
 def test_trim_main_needs_header(tmp_path, monkeypatch):
