@@ -11,7 +11,7 @@ WORST_CROSSING := ss_hot_low_vdd
 MISMATCH_SAMPLES := 30
 MISMATCH_CORNER := ss_cold
 
-.PHONY: test unit gds plot signoff top trim trim-resolution crossings mismatch clean
+.PHONY: test unit gds plot datasheet-plots signoff top trim trim-resolution crossings mismatch clean
 
 test: unit gds signoff
 
@@ -34,6 +34,10 @@ top:
 	signoff sim $(CONFIG) top --corner tt
 
 # mismatch off at tt: the bench's own floor for lo rejection
+# the datasheet's curves, from the model bench's runs of the last signoff run
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/mixer/spec/model doc
+
 trim:
 	mkdir -p build/trim
 	# the report is written even while a trim row stands open, and the run's exit status is kept

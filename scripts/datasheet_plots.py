@@ -39,7 +39,7 @@ def plot_gain(runs, png):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axis = plt.subplots(figsize=(6, 4))
+    figure, axis = plt.subplots(figsize=(8, 4))
     frequencies = np.linspace(1.0e9, 2.0e9, 51)
     centre = model_bench.TWO_TONE[0] / 1e9
     for corner, run in runs.items():
@@ -55,7 +55,7 @@ def plot_gain(runs, png):
     axis.set_title("Conversion gain, worse of I and Q, extracted core; two tones at "
                    f"{model_bench.TWO_TONE_DBM} dBm each", fontsize=9)
     axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7)
+    axis.legend(fontsize=7, bbox_to_anchor=(1.02, 1), loc="upper left")
     figure.tight_layout()
     figure.savefig(png, dpi=80)
 

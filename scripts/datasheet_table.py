@@ -60,6 +60,8 @@ def table(rows, values, run):
     for name, row in rows.items():
         found = values.get(name, {})
         view = "model" if row["figure"].startswith("model.") else "transistors, extracted core"
+        if row["figure"] == "trim.code_step":
+            view = "transistors against the model"
         lines.append(f"| {name} | {limit(row)} | {row.get('unit', '')} | "
                      + " | ".join(cell(found.get(corner, [])) for corner in CORNERS) + f" | {view} |")
     return "\n".join(lines) + f"\n\nFrom {run}. Each cell is the lowest to highest figure over the samples at that corner, " \

@@ -36,6 +36,10 @@ PMOS bleeds carry about 60% of each transconductor's tail into its drains, so th
 
 The macro has no logic. The trim word is a static pin word, buffered by inverters on the macro's own supply, so there is no logic bench, reset test or flow.
 
+## Model
+
+model/mixer_model.sv is a real-number SystemVerilog model of the macro, run in Icarus Verilog (-g2012) by its bench model/mixer_model_tb.sv and by scripts/model.py. Each channel is a first-order RF pole, a transconductor y = a1 (v - (4/3) v^3 / vip3^2), commutation by the product of the lower and upper square waves with each buffer's duty-cycle error (the lower one moved by the trim word through its weight per bit, the trim decode written as logic), and a first-order output pole. Its terms come from the transistors at the same corner and seed, probed on the macro's own instances: the model bench (scripts/model_bench.py) fits the gain and RF pole to the conversion gain at RF 1.0 and 1.5 GHz, reads the output pole from the output impedance and the third-order term from a two-tone run at 2.005 and 2.010 GHz, and the model then predicts the gain at 2 GHz (model_gain_agreement) and prints its IIP3 (iip3_rf_2g). The trim bench probes the duty-cycle errors and the trim weights in its own search deck at 27 C and 1.8 V, runs the model at all sixteen codes and prints code_step against its own choice (trim_code_agreement).
+
 ## Ports
 
 | port | direction | level | function |
@@ -55,36 +59,36 @@ mixer_core measures 154.3 um by 190.0 um (29,311 um2). The Q channel is drawn on
 
 ## Results
 
-Every figure below comes from `signoff run signoff/mixer.toml` in the CI runs of commits 4bf859d and b4fc63f on fresh clones, which hold the same circuits. mixer_core is its extracted layout (capacitance only), and lo_network, lo_buffer, bias_mirror, cm_feedback and mixer_top are schematics with junction areas and estimated wire loads, so the source column reads "extracted core" for the rows that the specification judges with the drawn core. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high R and C) and ff_hot (ff, 1.89 V, 105 C, low R and C). Rows with mismatch use three fixed-seed samples at each corner, and the worst sample is given. The trim code is searched at 27 C and 1.8 V on each corner's process, passives and seed, and the rejection is recorded at the corner's own temperature and supply.
+The reference manual, with ports, operating conditions, the results at each corner, curves, the trim procedure and integration notes, is doc/datasheet.md.
 
-| figure | limit | tt | worst | source |
-|---|---|---|---|---|
-| LO rejection after trim, LO 500 MHz | at least 26 dB | 41.7 dB | 41.2 dB (ss_cold, sample 2) | extracted core |
-| LO rejection after trim, LO 1 GHz | at least 26 dB | 38.2 dB | 37.9 dB (ss_cold, sample 2) | extracted core |
-| LO rejection at code 8, LO 500 MHz | printed | 41.6 dB | 41.1 dB (ss_cold, sample 2) | extracted core |
-| LO rejection at code 8, LO 1 GHz | printed | 37.3 dB | 37.1 dB (ss_cold, sample 2) | extracted core |
-| conversion gain, RF 1.0 GHz | at least 5 dB | 11.3 dB | 9.6 dB (ff_hot) | extracted core |
-| conversion gain, RF 2.0 GHz | at least 5 dB | 10.7 dB | 8.9 dB (ff_hot) | extracted core |
-| conversion gain, whole macro, RF 1.5 GHz | at least 5 dB | 11.0 dB | 9.3 dB (ff_hot) | extracted core |
-| conversion gain, core alone, RF 2.0 GHz | at least 5 dB | 9.9 dB | 7.6 dB (ff_hot) | extracted core |
-| LO phase error, 500 MHz to 1 GHz | at most 4 deg | 2.2 deg | 2.6 deg (ff_hot) | schematic with wire loads |
-| LO phase error with mismatch | at most 4 deg | 3.0 deg | 3.4 deg (ff_hot, sample 2) | schematic with wire loads |
-| LO edge at the quad gates, 10 to 90%, LO 1 GHz | at most 150 ps | 118 ps | 127 ps (ss_cold) | extracted core |
-| supply-tone rejection, 1 MHz, LO 500 MHz and 1 GHz | at least 35 dB | 53.5 dB | 53.2 dB (ss_cold, sample 2) | extracted core |
-| supply-tone rejection, 10 MHz, LO 500 MHz and 1 GHz | at least 35 dB | 56.4 dB | 54.5 dB (ss_cold, sample 3) | extracted core |
-| supply current, LO at 1 GHz | at most 17 mA | 15.0 mA | tt only | extracted core |
-| common-mode loop phase margin | at least 45 deg | 70.1 deg | 67.4 deg (ss_cold) | extracted core |
-| output common mode with mismatch | 1.3 to 1.6 V | 1.424 to 1.477 V | tt samples only, see below | extracted core |
-| output common mode after power-up | 1.3 to 1.6 V | 1.439 V | 1.365 V (ss_cold), 1.513 V (ff_hot) | extracted core |
-| stack margin over vdsat with mismatch | at least 0 mV | 155 mV | tt samples only, see below | extracted core |
-| bias_mirror margin over vdsat | at least 50 mV | 313 mV | 158 mV (ss_cold) | schematic |
-| buffer reference against 1/R | within 15% | 0.0% | -7.7% (ss_cold), +7.6% (ff_hot) | schematic |
-| DSB noise figure, estimate from .noise | stretch, at most 14 dB | 16.9 dB | 17.6 dB (ff_hot) | extracted core, estimate |
-| IIP3, RF 2 GHz | at least -10 dBm | not built | | model |
-| model against transistors, gain | at most 1 dB | not built | | model |
-| trim code against the model's optimum | at most 1 code | not built | | model |
+Every transistor figure below comes from `signoff run signoff/mixer.toml` in the CI run of commit 198802e on a fresh clone (.ci/run with an empty HOME). mixer_core is its extracted layout (capacitance only), and lo_network, lo_buffer, bias_mirror, cm_feedback and mixer_top are schematics with junction areas and estimated wire loads. The model figures come from `signoff sim signoff/mixer.toml model` and `make trim` on commit d99cf97, whose circuits are the same. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high R and C) and ff_hot (ff, 1.89 V, 105 C, low R and C). Rows with mismatch use three fixed-seed samples at each corner, and the worst sample is given. The trim code is searched at 27 C and 1.8 V on each corner's process, passives and seed, and the rejection is recorded at the corner's own temperature and supply.
 
-The core-alone gain comes from `signoff run signoff/mixer_core.toml` on commit f8655e7, whose core is the present one. The output common mode and stack margin rows with mismatch were judged at tt only in the first of the two runs, and their ss_cold and ff_hot samples reached their time-outs in the second, which ran beside the mismatch run. Without mismatch the top bench gave an output common mode of 1.367 V at ss_cold and 1.513 V at ff_hot and a stack margin of 115 and 106 mV there.
+| figure | limit | worst | source |
+|---|---|---|---|
+| LO rejection after trim, LO 500 MHz | at least 26 dB | 38.6 dB (ss_cold, sample 2) | extracted core |
+| LO rejection after trim, LO 1 GHz | at least 26 dB | 35.6 dB (ss_cold, sample 2) | extracted core |
+| LO rejection at code 8, LO 500 MHz | printed | 38.3 dB (ss_cold, sample 2) | extracted core |
+| LO rejection at code 8, LO 1 GHz | printed | 35.3 dB (ss_cold, sample 2) | extracted core |
+| conversion gain, RF 1.0 GHz | at least 5 dB | 9.4 dB (ff_hot) | extracted core |
+| conversion gain, RF 2.0 GHz | at least 5 dB | 8.7 dB (ff_hot) | extracted core |
+| conversion gain, whole macro, RF 1.5 GHz | at least 5 dB | 9.1 dB (ff_hot) | extracted core |
+| LO phase error, 500 MHz to 1 GHz | at most 4 deg | 2.6 deg (ff_hot) | schematic with wire loads |
+| LO phase error with mismatch | at most 4 deg | 3.4 deg (ff_hot, sample 2) | schematic with wire loads |
+| LO edge at the quad gates, 10 to 90%, LO 1 GHz | at most 150 ps | 129.7 ps (ss_cold) | extracted core |
+| supply-tone rejection, 1 MHz, LO 500 MHz and 1 GHz | at least 35 dB | 53.3 dB (tt, sample 2) | extracted core |
+| supply-tone rejection, 10 MHz, LO 500 MHz and 1 GHz | at least 35 dB | 54.9 dB (ss_cold, sample 2) | extracted core |
+| supply current, LO at 1 GHz | at most 17 mA | 15.0 mA (tt only) | extracted core |
+| common-mode loop phase margin | at least 45 deg | 67.7 deg (ss_cold) | extracted core |
+| output common mode with mismatch | 1.3 to 1.6 V | 1.352 V (ss_cold, sample 2), 1.550 V (ff_hot, sample 2) | extracted core |
+| output common mode after power-up | 1.3 to 1.6 V | 1.365 V (ss_cold), 1.513 V (ff_hot) | extracted core |
+| stack margin over vdsat with mismatch | at least 0 mV | 94.2 mV (ff_hot, sample 3) | extracted core |
+| bias_mirror margin over vdsat | at least 50 mV | 157.8 mV (ss_cold) | schematic |
+| buffer reference against 1/R | within 15% | -7.7% (ss_cold), +7.6% (ff_hot) | schematic |
+| DSB noise figure, estimate from .noise | stretch, at most 14 dB | 17.7 dB (ff_hot), missed | extracted core, estimate |
+| conversion gain, core alone, RF 2.0 GHz | at least 5 dB | 7.7 dB (ff_hot) | extracted core |
+| IIP3, RF 2 GHz | at least -10 dBm | -3.87 dBm (ss_cold); -2.22 dBm at tt | model |
+| model against transistors, gain at RF 2 GHz | at most 1 dB | 0.10 dB (ss_cold) | model against extracted core |
+| trim code against the model's optimum | at most 1 code | 1 code (six of the nine runs, every corner) | model against extracted core |
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. The noise bench holds both quads in one switching state with the gate levels from bias_mirror, leaves the LO buffers out, adds the thermal noise of the res_high_po loads and degeneration by hand (the kit's model of that resistor is noiseless), and scales by pi^2/8 for square-wave commutation.
 
@@ -98,6 +102,8 @@ make gds              # the drawn core, build/gds/mixer_core.gds
 make test             # unit tests, the core's GDS, then signoff run on each configuration in signoff/
 make crossings        # each block's shortest bench at the crossings of the ranges (about 40 minutes)
 make mismatch         # the trim rows with 30 samples at ss_cold
+make trim             # the trim search on transistors and on the model at each corner, written to doc/trim.rst
+make datasheet-plots  # doc/gain_vs_rf.png and doc/output_spectrum.png from the last sign-off's model runs
 make trim-resolution  # the trim bench at tt with mismatch off, on the schematic and the extracted core
 ```
 
@@ -107,19 +113,21 @@ The benches are plain ngspice decks in benches/, with their measurement in scrip
 
 The project is judged by `signoff`, a sign-off command installed on the machine (`signoff help`), which the project needs and does not contain. `signoff run signoff/mixer.toml` simulates every bench at the corners of the specification, with fixed-seed mismatch where a row asks for it, and holds each figure to the limits in signoff/mixer.limits.toml, an unchanged copy of the locked limits. mixer_core is simulated there as its extracted layout (parasitics = "c"). `signoff run signoff/mixer_core.toml` checks the drawn core alone: Magic and KLayout DRC, netgen LVS, extraction and one row on the core's own gain. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. While rows or parts are still open the verdict is SIGNOFF OPEN, and signoff/pending lists each open item with its reason. CI (.ci/run) installs what it needs, prints that list and runs `make test`.
 
-Each bench's slowest run in the CI run of commit 4bf859d, with eight runs side by side on this eight-core machine, and the time-out that the configuration gives it:
+Each bench's slowest run in the CI run of commit 198802e, with eight runs side by side on this eight-core machine (a ninth, a development run of the model or trim bench, shared it for part of the time), and the time-out that the configuration gives it. The model bench was timed on its own development runs.
 
 | bench | runs | slowest run | minutes |
 |---|---|---|---|
-| trim | 9 | 8.8 min | 25 |
-| supply_tone | 9 | 13.3 min | 35 |
-| gain | 3 | 6.5 min | 20 |
-| top | 12 | 3.5 min | 20 |
-| lo_phase | 12 | 2.9 min | 15 |
-| supply | 3, and 3 for the planted fault | 4.6 min | 25 |
+| trim | 9 | 8.5 min | 25 |
+| supply_tone | 9 | 12.9 min | 35 |
+| gain | 3 | 7.5 min | 20 |
+| top | 12 | 5.4 min | 20 |
+| lo_phase | 12 | 3.7 min | 15 |
+| supply | 3, and 3 for the planted fault | 8.7 min | 25 |
+| model | 3 | 7.5 min beside the CI's runs, 17.6 min with thirteen runs on eight cores | 25 |
 | cmfb, bias, noise | 3 each | under 0.5 min | default |
 | mixer_core (its own configuration) | 3 | 1.5 min | 10 |
 
-The landing CI run of commit 2433ab1, on a fresh clone, took 2507 s (41.8 minutes) in all, under the 60 minutes that bound it and over the 30 minutes aimed at.
+The CI run of commit 198802e took 3065 s (51.1 minutes) in all, with the extra development run beside it for part of the time; the landing CI run of commit 2433ab1 took 2507 s (41.8 minutes). Both are under the 60 minutes that bound CI on this machine, and neither meets the 30 minutes aimed at.
 
-Tools: ngspice, Magic, netgen, KLayout with its Python module, Python 3 with NumPy and pytest, GNU make and signoff.
+
+Tools: ngspice, Icarus Verilog (iverilog -g2012, for the model), Magic, netgen, KLayout with its Python module, Python 3 with NumPy and pytest, GNU make and signoff. The datasheet plots use matplotlib, which CI does not need.
