@@ -33,6 +33,7 @@ PMOS bleeds carry about 60% of each transconductor's tail into its drains, so th
 | lo_buffer | cells/lo_buffer.spice | four stages with res_high_po loads, the first degenerated and AC-coupled to the second, 4-bit binary trim DAC on the second pair, two fast stages that limit at 1 GHz, AC-coupled output at the quad gate level |
 | bias_mirror | cells/bias_mirror.spice | mirrors from ibias, replicas for the gate levels (the lower one through a gm device at its own density), a vdd-over-R reference for the buffer tails |
 | mixer_top | cells/mixer_top.spice | the blocks wired, with estimated wire loads outside the core |
+| model | model/mixer_model.sv, model/mixer_model_tb.sv | real-number SystemVerilog model of the macro and its Icarus bench |
 
 The macro has no logic. The trim word is a static pin word, buffered by inverters on the macro's own supply, so there is no logic bench, reset test or flow.
 
@@ -111,23 +112,22 @@ The benches are plain ngspice decks in benches/, with their measurement in scrip
 
 ## Sign-off
 
-The project is judged by `signoff`, a sign-off command installed on the machine (`signoff help`), which the project needs and does not contain. `signoff run signoff/mixer.toml` simulates every bench at the corners of the specification, with fixed-seed mismatch where a row asks for it, and holds each figure to the limits in signoff/mixer.limits.toml, an unchanged copy of the locked limits. mixer_core is simulated there as its extracted layout (parasitics = "c"). `signoff run signoff/mixer_core.toml` checks the drawn core alone: Magic and KLayout DRC, netgen LVS, extraction and one row on the core's own gain. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. While rows or parts are still open the verdict is SIGNOFF OPEN, and signoff/pending lists each open item with its reason. CI (.ci/run) installs what it needs, prints that list and runs `make test`.
+The project is judged by `signoff`, a sign-off command installed on the machine (`signoff help`), which the project needs and does not contain. `signoff run signoff/mixer.toml` simulates every bench at the corners of the specification, with fixed-seed mismatch where a row asks for it, and holds each figure to the limits in signoff/mixer.limits.toml, an unchanged copy of the locked limits. mixer_core is simulated there as its extracted layout (parasitics = "c"). `signoff run signoff/mixer_core.toml` checks the drawn core alone: Magic and KLayout DRC, netgen LVS, extraction and one row on the core's own gain. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. While a row of the specification is still open the verdict is SIGNOFF OPEN; signoff/pending lists each open item, the specification's and the project's own, with its reason. CI (.ci/run) installs what it needs, prints that list and runs `make test`.
 
-Each bench's slowest run in the CI run of commit 198802e, with eight runs side by side on this eight-core machine (a ninth, a development run of the model or trim bench, shared it for part of the time), and the time-out that the configuration gives it. The model bench was timed on its own development runs.
+Each bench's slowest run in the CI run of commit fe226ff on a fresh clone, with eight runs side by side on this otherwise idle eight-core machine, and the time-out that the configuration gives it (at least 2.5 times the slowest run; trim's was raised from 25 to 30 minutes after this run).
 
 | bench | runs | slowest run | minutes |
 |---|---|---|---|
-| trim | 9 | 8.5 min | 25 |
-| supply_tone | 9 | 12.9 min | 35 |
-| gain | 3 | 7.5 min | 20 |
-| top | 12 | 5.4 min | 20 |
+| trim | 9 | 10.3 min | 30 |
+| supply_tone | 9 | 12.0 min | 35 |
+| model | 3 | 8.7 min | 45 |
+| gain | 3 | 7.9 min | 20 |
+| top | 12 | 5.1 min | 20 |
 | lo_phase | 12 | 3.7 min | 15 |
-| supply | 3, and 3 for the planted fault | 8.7 min | 25 |
-| model | 3 | 7.5 min beside the CI's runs, 17.6 min with thirteen runs on eight cores | 25 |
+| supply | 3, and 3 for the planted fault | 6.4 min (8.7 min in the run of commit 198802e) | 25 |
 | cmfb, bias, noise | 3 each | under 0.5 min | default |
 | mixer_core (its own configuration) | 3 | 1.5 min | 10 |
 
-The CI run of commit 198802e took 3065 s (51.1 minutes) in all, with the extra development run beside it for part of the time; the landing CI run of commit 2433ab1 took 2507 s (41.8 minutes). Both are under the 60 minutes that bound CI on this machine, and neither meets the 30 minutes aimed at.
-
+The CI run of commit fe226ff took 3282 s (54.7 minutes) in all, under the 60 minutes that bound CI on this machine and well over the 30 minutes aimed at; the 30-minute aim is not met. Both configurations ended SIGNOFF PASS there: every row of the specification and of the project is met at every corner, and both planted faults are caught. The project's own open items (the planted fault for the model, the deliberate-offset test, the LO edge at two crossings and the noise figure's stretch) still stand in signoff/pending, which CI prints.
 
 Tools: ngspice, Icarus Verilog (iverilog -g2012, for the model), Magic, netgen, KLayout with its Python module, Python 3 with NumPy and pytest, GNU make and signoff. The datasheet plots use matplotlib, which CI does not need.
