@@ -46,6 +46,18 @@ def code_lines(code_i, code_q):
     return lines
 
 
+def one_hot_lines(set_code):
+    # the dac's weights: the trimmed stage's offset at each one-hot code, at the trim conditions;
+    # set_code gives the deck's own lines that put a code on both channels
+    lines = []
+    for code in ONE_HOT:
+        lines += set_code(code) + [f"alterparam vdd={TRIM_SUPPLY}", "reset", f"option temp={TRIM_TEMPERATURE}", "op"]
+        lines += [f"let stage2_{channel} = v(xdut.{buffer}.stage2_p) - v(xdut.{buffer}.stage2_n)"
+                  for channel, buffer in TRIMMED.items()]
+        lines += [f"print stage2_i stage2_q > one_hot_{code}.txt"]
+    return lines
+
+
 def deck(folder):
     saved = "v(rf_p) v(rf_n) v(bb_i_p) v(bb_i_n) v(bb_q_p) v(bb_q_n)"
     lines = ["* model terms", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
@@ -67,11 +79,7 @@ def deck(folder):
 
     # trim terms at 27 c and 1.8 v: the dac's weight per bit, then the duty-cycle errors at the mid code
     lines += ["alterparam arf1=0", "alterparam arf2=0"]
-    for code in ONE_HOT:
-        lines += code_lines(code, code) + [f"alterparam vdd={TRIM_SUPPLY}", "reset", f"option temp={TRIM_TEMPERATURE}", "op"]
-        lines += [f"let stage2_{channel} = v(xdut.{buffer}.stage2_p) - v(xdut.{buffer}.stage2_n)"
-                  for channel, buffer in TRIMMED.items()]
-        lines += [f"print stage2_i stage2_q > one_hot_{code}.txt"]
+    lines += one_hot_lines(lambda code: code_lines(code, code))
     lo_saved = " ".join(f"v(xdut.{buffer}_{side})" for buffer in BUFFERS for side in "pn")
     lo_saved += " " + " ".join(f"v(xdut.{buffer}.stage2_{side})" for buffer in TRIMMED.values() for side in "pn")
     for label, lo in LO_FREQUENCIES.items():

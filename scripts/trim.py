@@ -18,8 +18,8 @@ INTERMEDIATE = 10e6
 SEARCH_INTERMEDIATE = 40e6
 BUFFERS = ("lo0", "lo45", "lo90", "lo135")
 # the lower buffers' trimmed stage, whose slope refers the trim dac's weight to a duty error
-TRIMMED = {"i": "xbuf0", "q": "xbuf45"}
-ONE_HOT = (0, 1, 2, 4, 8)
+TRIMMED = model_bench.TRIMMED
+ONE_HOT = model_bench.ONE_HOT
 SAVED = (["bb_i_p", "bb_i_n", "bb_q_p", "bb_q_n"] + [f"xdut.{buffer}_{side}" for buffer in BUFFERS for side in "pn"]
          + [f"xdut.{instance}.stage2_{side}" for instance in TRIMMED.values() for side in "pn"])
 
@@ -103,15 +103,9 @@ def draw_check_lines(name):
 
 
 def one_hot_lines():
-    # the model's dac weights: the trimmed stage's offset at each one-hot code, at the trim conditions
-    lines = []
-    for code in ONE_HOT:
-        lines += [f"alterparam {parameter}={value}" for parameter, value in code_parameters([(code, code)]).items()]
-        lines += [f"alterparam vdd={SEARCH_SUPPLY}", "reset", f"option temp={SEARCH_TEMPERATURE}", "op"]
-        lines += [f"let stage2_{channel} = v(xdut.{instance}.stage2_p) - v(xdut.{instance}.stage2_n)"
-                  for channel, instance in TRIMMED.items()]
-        lines += [f"print stage2_i stage2_q > one_hot_{code}.txt"]
-    return lines
+    # the model's dac weights, probed in this deck at the trim conditions
+    return model_bench.one_hot_lines(lambda code: [f"alterparam {parameter}={value}"
+                                                   for parameter, value in code_parameters([(code, code)]).items()])
 
 
 def run_deck(folder, name, transients, conditions=None, extra=()):
