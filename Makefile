@@ -11,9 +11,11 @@ WORST_CROSSING := ss_hot_low_vdd
 MISMATCH_SAMPLES := 30
 MISMATCH_CORNER := ss_cold
 
-.PHONY: test unit gds plot datasheet-plots signoff top trim trim-resolution crossings mismatch clean
+.PHONY: test unit gds plot datasheet-plots signoff offset-trim top trim trim-resolution crossings mismatch clean
 
-test: unit gds signoff
+# the offset trim test runs beside the sign-off, which leaves cores free in its last benches
+test: unit gds
+	$(MAKE) -j2 signoff offset-trim
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -29,6 +31,11 @@ signoff: gds
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
 	done
+
+# deliberate offsets on one lower-level buffer, from tests/cases, must move the transistor search's
+# code and the model's optimum by the same step; a case that fails is listed in signoff/pending
+offset-trim: gds
+	$(PYTHON) scripts/offset_trim.py
 
 top:
 	signoff sim $(CONFIG) top --corner tt

@@ -31,7 +31,7 @@ The architecture was reviewed before design work against the specification and i
      - high
      - Model trim terms taken from a separate buffer deck get another mismatch draw, so the model's and the transistors' optimum codes agree within one code only about once in three per channel.
      - The model's terms are probed on the macro's own instances in the same run.
-     - trim_code_agreement: the trim bench probes the model's duty-cycle errors and dac weights in its own search deck, on the same draw, and prints code_step against the model's optimum. The deliberate-offset test is not built yet and stands in the pending list.
+     - trim_code_agreement: the trim bench probes the model's duty-cycle errors and dac weights in its own search deck, on the same draw, and prints code_step against the model's optimum. The offset trim test (make offset-trim, run by make test) plants a deliberate offset on the I channel's lower-level buffer in a copy: at its trimmed stage both codes move by the same step, and after its limiting stages the model's optimum moves one code further than the transistors' code, a miss listed in the pending list.
    * - R5
      - high
      - The trim bench needed 18 to 20 transients and about 270 core-minutes, over CI's limit on two cores, and a 1.3 to 1.8 mV DC shift sits near ngspice's default tolerance.

@@ -41,6 +41,15 @@ The macro has no logic. The trim word is a static pin word, buffered by inverter
 
 model/mixer_model.sv is a real-number SystemVerilog model of the macro, run in Icarus Verilog (-g2012) by its bench model/mixer_model_tb.sv and by scripts/model.py. Each channel is a first-order RF pole, a transconductor y = a1 (v - (4/3) v^3 / vip3^2), commutation by the product of the lower and upper square waves with each buffer's duty-cycle error (the lower one moved by the trim word through its weight per bit, the trim decode written as logic), and a first-order output pole. Its terms come from the transistors at the same corner and seed, probed on the macro's own instances: the model bench (scripts/model_bench.py) fits the gain and RF pole to the conversion gain at RF 1.0 and 1.5 GHz, reads the output pole from the output impedance and the third-order term from a two-tone run at 2.005 and 2.010 GHz, and the model then predicts the gain at 2 GHz (model_gain_agreement) and prints its IIP3 (iip3_rf_2g). The trim bench probes the duty-cycle errors and the trim weights in its own search deck at 27 C and 1.8 V, runs the model at all sixteen codes and prints code_step against its own choice (trim_code_agreement).
 
+The offset trim test (`make offset-trim`, scripts/offset_trim.py, run by `make test` beside the sign-off) applies each deliberate offset in tests/cases/offset_*.patch to a copy of the tracked files, runs the trim bench on the copy and on the tree itself at tt with mismatch off, and requires the transistor search's code and the model's optimum for I to move by the same step, with Q still. A case that fails is printed as a miss and must be listed in signoff/pending; a run that cannot be read fails the test. In its run on this machine (the tree of commit 9cc9949 with the two cases, 7.9 minutes with the three runs side by side, extracted core):
+
+| case | offset | code for I, transistors | model's optimum for I | result |
+|---|---|---|---|---|
+| offset_lo0_stage2 | about 11 uA from vdd into stage2_p of the I buffer, where the trim acts | 8 to 6 | 8 to 6 | pass |
+| offset_lo0_output | 366 kohm from lo0_p to vss, after the buffer's limiting stages | 8 to 10 | 8 to 11 | miss, listed |
+
+The second case is a miss of the model: it reads the output offset as a duty-cycle error that grows in proportion to the LO frequency (2.6 codes at 500 MHz and 3.2 codes at 1 GHz of the trim weight), while the transistors' closest approach lies at codes 10.66 and 10.48, so the quads respond to an offset at their gates less at 1 GHz than the zero crossings alone say.
+
 ## Ports
 
 | port | direction | level | function |
@@ -100,7 +109,8 @@ The runs outside CI are recorded in doc/: the crossings of the specification's r
 ```
 make top              # the whole macro downconverting 1.5 GHz at tt
 make gds              # the drawn core, build/gds/mixer_core.gds
-make test             # unit tests, the core's GDS, then signoff run on each configuration in signoff/
+make test             # unit tests, the core's GDS, then signoff run on each configuration in signoff/ beside the offset trim test
+make offset-trim      # the offset trim test alone (about 8 minutes, three trim runs side by side)
 make crossings        # each block's shortest bench at the crossings of the ranges (about 40 minutes)
 make mismatch         # the trim rows with 30 samples at ss_cold
 make trim             # the trim search on transistors and on the model at each corner, written to doc/trim.rst
