@@ -1,0 +1,106 @@
+The planted fault for the model
+===============================
+
+The model's rows (iip3_rf_2g, model_gain_agreement, trim_code_agreement) take their terms from the
+transistors in the same run, so a planted fault that a model row catches shows that the model follows
+the circuit it describes rather than numbers of its own. The fault in the sign-off is
+tests/faults/long_target_unit.patch: the lowest unit of cm_feedback's target divider is 52 um long
+instead of 42, which raises the target from 0.2 vdd to about 0.236 vdd and the outputs from 0.8 vdd to
+near 0.95 vdd, so the loads and switches carry a small share of each transconductor's current.
+iip3_rf_2g catches it (the configuration's [[fault]] entry): in ``signoff run signoff/mixer.toml --only
+faults`` on commit 75cf4d0, which was stopped once the fault runs had ended, the model's IIP3 was
+-13.2 dBm at tt, -15.0 dBm at ss_cold and -10.7 dBm at ff_hot (transistors -11.1, -12.1 and -9.4 dBm).
+
+Every figure below is from ``signoff sim signoff/mixer.toml model --corner ss_cold --samples 0`` on a
+copy of commit 9cc9949 with one slip applied, extracted core and schematic blocks; the two rows marked
+fe226ff were run on the tree just before that commit, whose circuits are the same. Without a slip the same run gave an IIP3 of
+-3.87 dBm from the model (-3.54 dBm on the transistors) and a gain error of 0.10 dB (commit d99cf97).
+The slips had to lie in a schematic block, since the core in this configuration is its extracted layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - slip
+     - transistor gain at 2 GHz
+     - IIP3, model
+     - gain error
+     - caught
+   * - cm_feedback: lowest target unit 52 um long instead of 42 (the planted fault)
+     - 3.0 dB
+     - -15.0 dBm
+     - 0.96 dB
+     - yes, iip3_rf_2g
+   * - cm_feedback: lowest target unit 48 um long instead of 42
+     - 8.9 dB
+     - -10.04 dBm
+     - 0.68 dB
+     - yes, by 0.04 dB; too near the limit to serve
+   * - cm_feedback: target divider one unit short above the tap (0.25 vdd)
+     - -137 dB
+     - -15.6 dBm
+     - 33.8 dB
+     - yes, but the outputs sit at vdd and no signal passes, so the figures are noise
+   * - cm_feedback: the two lower sense units in series instead of in parallel
+     - 6.1 dB
+     - -5.97 dBm
+     - 0.13 dB
+     - no
+   * - cm_feedback: one of the two lower sense units left out
+     - 9.0 dB
+     - -5.61 dBm
+     - 0.13 dB
+     - no
+   * - bias_mirror: vg_hi tapped 3/7 of the way from vg_lo instead of 5/7 (fe226ff)
+     - not recorded
+     - -3.73 dBm
+     - 0.10 dB
+     - no
+   * - bias_mirror: gm tail mirror at a quarter of its width (fe226ff)
+     - 5.6 dB
+     - -4.34 dBm
+     - 0.07 dB
+     - no
+   * - bias_mirror: gm replica's tail resistor a tenth as long
+     - 10.2 dB
+     - -2.67 dBm
+     - 0.03 dB
+     - no
+   * - bias_mirror: switch replica ten times as wide
+     - 10.9 dB
+     - -3.74 dBm
+     - 0.09 dB
+     - no
+   * - lo_network: I chain's RC-CR resistors ten times as long
+     - 11.1 dB
+     - -3.80 dBm
+     - 0.12 dB
+     - no
+   * - lo_buffer: output load twice as long
+     - 11.3 dB
+     - -3.12 dBm
+     - 0.09 dB
+     - no
+   * - lo_buffer: output load four times as long
+     - 10.8 dB
+     - -3.99 dBm
+     - 0.10 dB
+     - no
+   * - lo_buffer: output tail a tenth as wide
+     - -14.5 dB
+     - -4.42 dBm
+     - 0.34 dB
+     - no
+   * - lo_buffer: output coupling capacitors a tenth of their area
+     - 10.6 dB
+     - -4.55 dBm
+     - 0.11 dB
+     - no
+
+The intercept is set where the signal current meets the switches' current (design review, R8), and
+that current is the loads' current, the drop from vdd to the output common mode over 1.2 kohm, which the
+common-mode loop holds whatever the tails, the gate levels or the LO drive do. So the intercept barely
+moved under the slips in bias_mirror, lo_network and lo_buffer, and of these slips only those that
+raise the loop's target, and so starve the switches, moved it by 6 dB or more. The gain error stays
+small because the model's gain, RF pole and output pole are fitted to the same run.
+The slip two rows down from the planted fault is also caught, but by a dead circuit, which is no test
+of the model.

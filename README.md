@@ -102,7 +102,7 @@ Every transistor figure below comes from `signoff run signoff/mixer.toml` in the
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. The noise bench holds both quads in one switching state with the gate levels from bias_mirror, leaves the LO buffers out, adds the thermal noise of the res_high_po loads and degeneration by hand (the kit's model of that resistor is noiseless), and scales by pi^2/8 for square-wave commutation.
 
-The runs outside CI are recorded in doc/: the crossings of the specification's ranges (doc/crossings.rst), 30 mismatch samples of the trim rows at ss_cold (doc/mismatch.rst) and the trim bench's resolution with mismatch off (doc/trim_resolution.rst: 66.7 dB on the schematic core, the bench's floor, and 54.2 dB on the extracted core). The open items, each with its reason, are in signoff/pending.
+The runs outside CI are recorded in doc/: the crossings of the specification's ranges (doc/crossings.rst), 30 mismatch samples of the trim rows at ss_cold (doc/mismatch.rst) the trim bench's resolution with mismatch off (doc/trim_resolution.rst: 66.7 dB on the schematic core, the bench's floor, and 54.2 dB on the extracted core) and the slips tried for the model's planted fault (doc/model_fault.rst). The open items, each with its reason, are in signoff/pending.
 
 ## Running
 

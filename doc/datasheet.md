@@ -122,7 +122,7 @@ The trim is set once per part, at test, at 27 C and 1.8 V:
 4. For each channel, fit a straight line to the three beat vectors against the code at each LO frequency, and choose the code whose predicted beat, over the 40 MHz amplitude, is smallest at the worse of the two LO frequencies.
 5. Program that code into the channel's trim pins (fuses or the host's register); it stays the same at every temperature and supply.
 
-The trim bench (scripts/trim.py) runs exactly this search on the transistors and then records the LO rejection with the chosen code at the corner's own temperature and supply. The real-number model runs all sixteen codes from the duty-cycle errors and trim weights probed in the same search, and trim_code_agreement holds the two choices within one code.
+The trim bench (scripts/trim.py) runs exactly this search on the transistors and then records the LO rejection with the chosen code at the corner's own temperature and supply. The real-number model runs all sixteen codes from the duty-cycle errors and trim weights probed in the same search, and trim_code_agreement holds the two choices within one code. The offset trim test (README, Model) plants an offset on the I channel's lower buffer in a copy: one at the trimmed stage moves both choices by the same two codes, and one at the quad gates moves the search's code by two and the model's by three, so the model serves an offset that arises before the buffer's limiting stages and is one code out for one after them (trim bench at tt, mismatch off, on the circuits of commit 9cc9949).
 
 ## Power-up
 
