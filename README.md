@@ -124,20 +124,22 @@ The benches are plain ngspice decks in benches/, with their measurement in scrip
 
 The project is judged by `signoff`, a sign-off command installed on the machine (`signoff help`), which the project needs and does not contain. `signoff run signoff/mixer.toml` simulates every bench at the corners of the specification, with fixed-seed mismatch where a row asks for it, and holds each figure to the limits in signoff/mixer.limits.toml, an unchanged copy of the locked limits. mixer_core is simulated there as its extracted layout (parasitics = "c"). `signoff run signoff/mixer_core.toml` checks the drawn core alone: Magic and KLayout DRC, netgen LVS, extraction and one row on the core's own gain. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. While a row of the specification is still open the verdict is SIGNOFF OPEN; signoff/pending lists each open item, the specification's and the project's own, with its reason. CI (.ci/run) installs what it needs, prints that list and runs `make test`.
 
-Each bench's slowest run in the CI run of commit fe226ff on a fresh clone, with eight runs side by side on this otherwise idle eight-core machine, and the time-out that the configuration gives it (at least 2.5 times the slowest run; trim's was raised from 25 to 30 minutes after this run).
+Each bench's slowest run in the CI run of commit 99f2ac7 on a fresh clone (.ci/run with an empty HOME), from its first file to its last, with eight runs side by side on this otherwise idle eight-core machine, and the time-out that the configuration gives it (at least 2.5 times the slowest run seen in this run or the one of commit fe226ff).
 
 | bench | runs | slowest run | minutes |
 |---|---|---|---|
-| trim | 9 | 10.3 min | 30 |
-| supply_tone | 9 | 12.0 min | 35 |
-| model | 3 | 8.7 min | 45 |
-| gain | 3 | 7.9 min | 20 |
-| top | 12 | 5.1 min | 20 |
-| lo_phase | 12 | 3.7 min | 15 |
-| supply | 3, and 3 for the planted fault | 6.4 min (8.7 min in the run of commit 198802e) | 25 |
+| trim | 9 | 11.5 min (10.3 min in the run of commit fe226ff) | 30 |
+| supply_tone | 9 | 10.1 min (12.0 min in the run of commit fe226ff) | 35 |
+| model | 3, and 3 for the planted fault | 7.4 min, 6.2 min with the fault (8.7 min in the run of commit fe226ff) | 45 |
+| gain | 3 | 5.6 min (7.9 min in the run of commit fe226ff) | 20 |
+| top | 12 | 4.0 min (5.1 min in the run of commit fe226ff) | 20 |
+| lo_phase | 12 | 2.8 min (3.7 min in the run of commit fe226ff) | 15 |
+| supply | 3, and 3 for the planted fault | 5.7 min, 4.7 min with the fault (8.7 min in the run of commit 198802e) | 25 |
 | cmfb, bias, noise | 3 each | under 0.5 min | default |
-| mixer_core (its own configuration) | 3 | 1.5 min | 10 |
+| mixer_core (its own configuration) | 3 | 1.5 min (run of commit fe226ff) | 10 |
 
-The CI run of commit fe226ff took 3282 s (54.7 minutes) in all, under the 60 minutes that bound CI on this machine and well over the 30 minutes aimed at; the 30-minute aim is not met. Both configurations ended SIGNOFF PASS there: every row of the specification and of the project is met at every corner, and both planted faults are caught. The project's own open items (the planted fault for the model, the deliberate-offset test, the LO edge at two crossings and the noise figure's stretch) still stand in signoff/pending, which CI prints.
+The offset trim test ran beside the sign-off in that CI run and took 11.0 minutes for its three trim runs side by side; its runs take the trim bench's 30-minute time-out.
+
+The CI run of commit 99f2ac7 took 2925 s (48.7 minutes) in all, under the 60 minutes that bound CI on this machine and well over the 30 minutes aimed at; the 30-minute aim is not met. Both configurations ended SIGNOFF PASS there: every row of the specification and of the project is met at every corner, and the three planted faults are caught (the swapped common-mode inputs by power_up_common_mode_low, the long target unit by iip3_rf_2g at all three corners, -10.7 to -15.0 dBm, and the open coupling plate by LVS). Its figures equal those of the run of commit 198802e in the table above. The project's own open items (the offset trim test's case after the buffer's limiting stages, the LO edge at two crossings and the noise figure's stretch) stand in signoff/pending, which CI prints.
 
 Tools: ngspice, Icarus Verilog (iverilog -g2012, for the model), Magic, netgen, KLayout with its Python module, Python 3 with NumPy and pytest, GNU make and signoff. The datasheet plots use matplotlib, which CI does not need.
