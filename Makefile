@@ -13,7 +13,7 @@ MISMATCH_CORNER := ss_cold
 
 .PHONY: test unit gds plot datasheet-plots signoff offset-trim top trim trim-resolution crossings mismatch clean
 
-# the offset trim test runs beside the sign-off, which leaves cores free in its last benches
+# the offset trim test's three trim runs start with the sign-off and share the cores with its runs
 test: unit gds
 	$(MAKE) -j2 signoff offset-trim
 

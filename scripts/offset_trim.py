@@ -118,19 +118,20 @@ def main():
     misses = listed_misses()
     unlisted = []
     for patch in cases:
+        key = pending_key(patch)
         steps, failures = judge(base, read_codes(runs[patch.stem][1]))
         print(f"offset trim test: {patch.stem} steps {steps}")
         if not failures:
             print(f"offset trim test: {patch.stem} PASS")
-            if pending_key(patch) in misses:
-                unlisted.append(f"{patch.stem} passes but signoff/pending still lists {pending_key(patch)}")
+            if key in misses:
+                unlisted.append(f"{patch.stem} passes but signoff/pending still lists {key}")
             continue
         for failure in failures:
             print(f"offset trim test: {patch.stem} MISS: {failure}")
-        if pending_key(patch) not in misses:
-            unlisted.append(f"{patch.stem} fails and signoff/pending does not list {pending_key(patch)}")
+        if key not in misses:
+            unlisted.append(f"{patch.stem} fails and signoff/pending does not list {key}")
         else:
-            print(f"offset trim test: {patch.stem} is a listed miss ({pending_key(patch)} in signoff/pending)")
+            print(f"offset trim test: {patch.stem} is a listed miss ({key} in signoff/pending)")
     stale = misses - {pending_key(patch) for patch in cases}
     unlisted += [f"signoff/pending lists {name}, which is not a case" for name in sorted(stale)]
     for problem in unlisted:
