@@ -202,6 +202,13 @@ def choose_code(vectors, wanted, channel):
     return min(range(16), key=predicted_shift)
 
 
+def corner_conditions():
+    try:
+        return float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise SystemExit(f"the corner's temperature and supply are not set: {error}") from None
+
+
 def record_settings(codes):
     chosen = (codes["i"], codes["q"])
     return [(MID_CODE, MID_CODE)] + [chosen] * (chosen != (MID_CODE, MID_CODE))
@@ -213,7 +220,8 @@ def record(folder, codes):
     for label, lo in LO_FREQUENCIES.items():
         parameters, stop = record_transient(lo, settings)
         transients.append((f"record_{label}.txt", parameters, stop))
-    draw, records = run_deck(folder, "record", transients)
+    # the draw check leaves 27 c and 1.8 v in force, so the corner's own are set again before each record
+    draw, records = run_deck(folder, "record", transients, corner_conditions())
     return draw, dict(zip(LO_FREQUENCIES, records))
 
 

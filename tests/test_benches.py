@@ -682,13 +682,15 @@ def test_trim_main(tmp_path, monkeypatch, capsys, zero_i, zero_q, miss_i, miss_q
     monkeypatch.setattr(trim, "run_deck", macro.run_deck)
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.sp"))
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
     printed = run_main(trim, tmp_path, monkeypatch, capsys)
 
     codes = {"i": round(zero_i), "q": round(zero_q)}
     assert printed["code_i"] == codes["i"] and printed["code_q"] == codes["q"]
     assert printed["model_code_i"] == codes["i"] and printed["model_code_q"] == codes["q"]
     assert printed["code_step"] == 0
-    assert macro.calls == [("search", (trim.SEARCH_TEMPERATURE, trim.SEARCH_SUPPLY)), ("record", None)]
+    assert macro.calls == [("search", (trim.SEARCH_TEMPERATURE, trim.SEARCH_SUPPLY)), ("record", (-40.0, 1.71))]
     for label in trim.LO_FREQUENCIES:
         before, after = {}, {}
         for channel in baseband.CHANNELS:
@@ -711,6 +713,8 @@ def test_trim_main_draw_moved(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(trim, "run_deck", run_deck)
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.sp"))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setattr(sys, "argv", ["trim.py", str(tmp_path)])
     with pytest.raises(SystemExit, match="offset_i moved"):
         trim.main()
@@ -811,3 +815,59 @@ def test_noise_missing_file(tmp_path, monkeypatch, capsys):
     with pytest.raises(ValueError, match=r"noise_values\.txt"):
         noise.main()
     assert capsys.readouterr().out == ""
+
+
+class DeckWritten(Exception):
+    pass
+
+
+def conditions_at_transients(deck):
+    # the supply and temperature that the control block leaves in force at each transient
+    vdd = temperature = None
+    found = []
+    for line in deck.read_text().splitlines():
+        if line.startswith("alterparam vdd="):
+            vdd = float(line.split("=", 1)[1])
+        elif line.startswith("option temp="):
+            temperature = float(line.split("=", 1)[1])
+        elif line.startswith("tran "):
+            found.append((temperature, vdd))
+    return found
+
+
+@pytest.mark.parametrize("celsius, supply", [(-40, 1.71), (105, 1.89), (27, 1.8)])
+def test_record_deck_at_corner_conditions(tmp_path, monkeypatch, celsius, supply):
+    def stop(deck):
+        raise DeckWritten
+    monkeypatch.setattr(measure, "run_ngspice", stop)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.sp"))
+    monkeypatch.setenv("SIGNOFF_TEMP", str(celsius))
+    monkeypatch.setenv("SIGNOFF_VDD", str(supply))
+    with pytest.raises(DeckWritten):
+        trim.record(tmp_path, {"i": 6, "q": 10})
+    deck = tmp_path / "trim_record.sp"
+    # the draw check runs at the trim conditions first, and the records follow at the corner's own
+    assert f"alterparam vdd={trim.SEARCH_SUPPLY}" in deck.read_text()
+    assert conditions_at_transients(deck) == [(celsius, supply)] * len(trim.LO_FREQUENCIES)
+
+
+def test_search_deck_at_trim_conditions(tmp_path, monkeypatch):
+    def stop(deck):
+        raise DeckWritten
+    monkeypatch.setattr(measure, "run_ngspice", stop)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.sp"))
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    with pytest.raises(DeckWritten):
+        trim.search(tmp_path)
+    expected = (trim.SEARCH_TEMPERATURE, trim.SEARCH_SUPPLY)
+    assert conditions_at_transients(tmp_path / "trim_search.sp") == [expected] * len(trim.LO_FREQUENCIES)
+
+
+def test_record_needs_corner_conditions(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    with pytest.raises(SystemExit, match="temperature and supply"):
+        trim.record(tmp_path, {"i": 8, "q": 8})
