@@ -37,22 +37,24 @@ signoff: gds
 offset-trim: gds
 	$(PYTHON) scripts/offset_trim.py
 
-top:
+# tt and its three mismatch samples, side by side; results in build/signoff/mixer.sim.top
+top: gds
 	signoff sim $(CONFIG) top --corner tt
 
-# mismatch off at tt: the bench's own floor for lo rejection
-# the datasheet's curves, from the model bench's runs of the last signoff run
-datasheet-plots:
-	$(PYTHON) scripts/datasheet_plots.py build/signoff/mixer/spec/model doc
+# the datasheet's curves, from the model bench's own runs at the three corners
+datasheet-plots: gds
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --out build/datasheet
+	$(PYTHON) scripts/datasheet_plots.py build/datasheet/spec/model doc
 
-trim:
+trim: gds
 	mkdir -p build/trim
 	# the report is written even while a trim row stands open, and the run's exit status is kept
 	set -o pipefail; signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --samples 3 --out build/trim | tee build/trim.log; \
 	status=$$?; $(PYTHON) scripts/trim_report.py build/trim $$(git rev-parse --short HEAD) doc/trim.rst doc/trim_lor.png || exit 1; \
 	exit $$status
 
-trim-resolution:
+# mismatch off at tt: the bench's own floor for lo rejection, and the drawn core's residual
+trim-resolution: gds
 	mkdir -p build/resolution
 	# the bench's own floor: the schematic core, whose p and n sides are alike by construction
 	set -o pipefail; signoff sim $(CONFIG) trim --corner tt --samples 0 --schematic --out build/resolution/schematic | tee build/resolution/schematic.log
@@ -77,7 +79,7 @@ build/crossings/trim.$(WORST_CROSSING).log: build/crossings/$(WORST_CROSSING).to
 build/crossings/%.log: build/crossings/$$(word 2,$$(subst ., ,$$*)).toml $(SOURCES) | gds
 	signoff sim $< $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --samples 0 > $@ 2>&1
 
-mismatch:
+mismatch: gds
 	mkdir -p build/mismatch
 	# the distribution is written even while a trim row stands open, and the run's exit status is kept
 	set -o pipefail; signoff sim $(CONFIG) trim --corner $(MISMATCH_CORNER) --samples $(MISMATCH_SAMPLES) | tee build/mismatch/trim.log; \

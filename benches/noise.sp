@@ -40,35 +40,16 @@ cfilter_in bb_i_n 0 1p
 cfilter_qp bb_q_p 0 1p
 cfilter_qn bb_q_n 0 1p
 
-* copies of a degeneration resistor and a load for their values, because the extracted core
-* has no device names to ask
-vcopy copy 0 0
-xcopy_degeneration copy 0 0 sky130_fd_pr__res_high_po w=5.73 l=1
-xcopy_load copy 0 0 sky130_fd_pr__res_high_po w=2.85 l=9.4
-
-* probe current for the load resistors' noise transfer
-iprobe 0 bb_i_p dc 0 ac 0
-
 .control
-op
-let degeneration_ohm = (@r.xcopy_degeneration.rhead[resistance] + @r.xcopy_degeneration.rbody[resistance]) / 2
-let load_ohm = @r.xcopy_load.rhead[resistance] + @r.xcopy_load.rbody[resistance]
-print degeneration_ohm load_ohm > noise_values.txt
-
-* device noise at the output, res_high_po being noiseless in the kit's model
+* every device's noise at the output, the res_high_po loads and degeneration among them
 noise v(bb_i_p, bb_i_n) vrf lin 1 1.5e9 1.5e9
 setplot noise1
-let device_density = onoise_spectrum^2
-print device_density >> noise_values.txt
+let output_density = onoise_spectrum^2
+print output_density > noise_values.txt
 
-* gain from the pins and the loads' transimpedance at the same frequency
+* gain from the pins at the same frequency
 ac lin 1 1.5e9 1.5e9
 let gain = mag((v(bb_i_p) - v(bb_i_n)) / (v(rf_p) - v(rf_n)))
 print gain >> noise_values.txt
-alter vrf acmag=0
-alter iprobe acmag=1
-ac lin 1 1.5e9 1.5e9
-let load_transimpedance = mag(v(bb_i_p) - v(bb_i_n))
-print load_transimpedance >> noise_values.txt
 .endc
 .end

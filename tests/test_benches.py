@@ -750,8 +750,7 @@ def test_rejection_short_record(tmp_path):
 
 # noise
 
-NOISE_VALUES = {"degeneration_ohm": 64.0, "load_ohm": 1200.0, "device_density": 2e-16, "gain": 3.0,
-                "load_transimpedance": 900.0}
+NOISE_VALUES = {"output_density": 2e-16, "gain": 3.0}
 
 
 def noise_folder(folder, **changes):
@@ -761,31 +760,29 @@ def noise_folder(folder, **changes):
 @pytest.mark.parametrize("celsius", [-40, 27, 105])
 def test_noise_source_alone(tmp_path, monkeypatch, capsys, celsius):
     monkeypatch.setenv("SIGNOFF_TEMP", str(celsius))
-    noise_folder(tmp_path, device_density=0.0, load_transimpedance=0.0, degeneration_ohm=0.0)
+    noise_folder(tmp_path, output_density=0.0)
     printed = run_main(noise, tmp_path, monkeypatch, capsys)
     assert printed["nf_dsb_db"] == pytest.approx(10 * math.log10(math.pi**2 / 8), abs=1e-5)
-    assert printed["input_devices_nv"] == 0
+    assert printed["input_circuit_nv"] == 0
 
 
 @pytest.mark.parametrize("celsius", [-40, 27, 105])
-@pytest.mark.parametrize("contribution", ["devices", "loads", "degeneration"])
-def test_noise_one_contribution_equal_to_source(tmp_path, monkeypatch, capsys, celsius, contribution):
+@pytest.mark.parametrize("voltage_gain", [1.5, 3.0])
+def test_noise_circuit_equal_to_source(tmp_path, monkeypatch, capsys, celsius, voltage_gain):
     monkeypatch.setenv("SIGNOFF_TEMP", str(celsius))
-    thermal = 4 * 1.380649e-23 * (celsius + 273.15)
-    source = thermal * 100 / 4
-    voltage_gain, load = NOISE_VALUES["gain"], NOISE_VALUES["load_ohm"]
-    changes = {"device_density": 0.0, "load_transimpedance": 0.0, "degeneration_ohm": 0.0}
-    if contribution == "devices":
-        changes["device_density"] = source * voltage_gain**2
-    elif contribution == "loads":
-        changes["load_transimpedance"] = voltage_gain * math.sqrt(source * load / (2 * thermal))
-    else:
-        changes["degeneration_ohm"] = 25.0
-    noise_folder(tmp_path, **changes)
-
+    source = 4 * 1.380649e-23 * (celsius + 273.15) * 100 / 4
+    noise_folder(tmp_path, output_density=source * voltage_gain**2, gain=voltage_gain)
     printed = run_main(noise, tmp_path, monkeypatch, capsys)
     assert printed["nf_dsb_db"] == pytest.approx(10 * math.log10(math.pi**2 / 4), abs=1e-5)
-    assert printed[f"input_{contribution}_nv"] == pytest.approx(1e9 * math.sqrt(source), rel=1e-5)
+    assert printed["input_circuit_nv"] == pytest.approx(1e9 * math.sqrt(source), rel=1e-5)
+
+
+def test_noise_circuit_three_times_source(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    source = 4 * 1.380649e-23 * 300.15 * 100 / 4
+    noise_folder(tmp_path, output_density=3 * source * 9.0, gain=3.0)
+    printed = run_main(noise, tmp_path, monkeypatch, capsys)
+    assert printed["nf_dsb_db"] == pytest.approx(10 * math.log10(math.pi**2 / 8 * 4), abs=1e-5)
 
 
 @pytest.mark.parametrize("name", list(NOISE_VALUES))
