@@ -167,3 +167,103 @@ The change that answered the first cut's review was reviewed by arithmetic befor
      - trim_code_agreement would compare a transistor code searched at 27 C and 1.8 V with model terms taken at the corner's temperature and supply; about 2 LSB moved between tt and ss_cold on one seed.
      - The model's trim terms are probed in the trim bench's own search deck at the search's 27 C and 1.8 V; the model bench takes its gain and third-order terms at the corner's own temperature and supply.
      - trim_code_agreement at every corner with three samples.
+
+Review of the signed-off macro
+------------------------------
+
+The signed-off macro was reviewed by simulation and by reading: a whole CI run from a fresh clone, the LO waveforms at the quad gates, the trim bench on mismatch draws that no run had used, the core's own sign-off with a p/n table of its extracted capacitances, the trim bench with mismatch off on a mended core, the model with altered terms, and the README followed on a fresh clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - E1
+     - high
+     - The trim bench recorded LO rejection at 1.8 V and 27 C at every corner, because the draw check at the head of the record deck sets them and a bare reset keeps them. ss_cold sample 2 gave 35.62 dB at 1 GHz as signed off and 34.94 dB at its own 1.71 V.
+     - The record deck sets the corner's own supply and temperature again before each record transient.
+     - test_record_deck_at_corner_conditions and test_search_deck_at_trim_conditions in tests/test_benches.py read the written decks and check the supply and temperature in force at each transient. The trim rows at every corner with three samples.
+   * - E2
+     - high
+     - The model's third-order term was compressed twice: the intercept read from one two-tone run at -20 dBm was used as the model's small-signal intercept, and the model was run at -20 dBm again. The planted model fault gave -9.4 dBm on the transistors at ff_hot and -10.7 dBm from the model.
+     - MODEL_E2_FIX
+     - MODEL_E2_COVER
+   * - E3
+     - medium
+     - The trim weights were taken at stage two of the buffer and applied as duty-cycle steps at the quad gates, where a code moves the duty 19 to 27% less, so the model's optimum under-corrected.
+     - MODEL_E3_FIX
+     - MODEL_E3_COVER
+   * - E4
+     - high
+     - The drawn core was not symmetric: every LO n track was 14.2 um longer than its p track, each n bus lay beside a vss bus and each p bus beside the ring, and the second quad island was a shifted copy. The core's LO rejection floor with mismatch off was 54.2 dB at 1 GHz.
+     - LAYOUT_E4_FIX
+     - LAYOUT_E4_COVER
+   * - E5
+     - high
+     - make top, the README's first command, failed on a fresh clone, because no GDS of the core existed until make gds.
+     - Every make target that simulates depends on the GDS it needs, and make datasheet-plots runs the model bench that it plots.
+     - tests/test_make.py dry-runs each make command of the README's Running section on a copy of the tracked files and fails where one would simulate before the GDS is built.
+   * - E6
+     - medium
+     - The datasheet marked every transistor row "extracted core" although the LO network, buffers and bias were schematics, dropped "estimate" from the noise figure, and gave the supply current at tt only, where the crossings reach 17.7 mA.
+     - scripts/datasheet_table.py takes each row's view from the configuration (a cell with a layout key is extracted, every other block a schematic, the model rows the model, the noise rows an estimate) and gives minimum, typical and maximum. The supply current is printed at every corner by the stretch row supply_current_corners, and at the crossings from their record.
+     - tests/test_datasheet_table.py, and the datasheet's tables printed from the CI run.
+   * - E7
+     - low
+     - The noise estimate added the load and degeneration resistors' thermal noise by hand, but res_high_po is noisy in .noise, so the estimate was 0.55 dB pessimistic.
+     - The added terms are dropped; the estimate takes every device's noise from .noise.
+     - noise_figure_dsb, and the noise tests in tests/test_benches.py.
+   * - E8
+     - medium
+     - The model's gain agreement at RF 2 GHz was taken at -20 dBm, where the cubic fitted at the same point moves both sides alike, and the model bench's fits had no tests. A buffer with a tenth of its tail agreed within 0.34 dB.
+     - MODEL_E8_FIX
+     - MODEL_E8_COVER
+   * - E9
+     - high
+     - The LO path, where the duty-cycle errors that set LO rejection arise, is a schematic with no wire loads on its internal nodes, and only the core is drawn, so the macro cannot be placed.
+     - Draw lo_network and lo_buffer, then the whole macro with pins on its edge.
+     - Not covered yet: lo_network_layout, lo_buffer_layout and mixer_top_layout stand in the pending list until the blocks are drawn, each with its own configuration and the LO rows on the extracted LO path.
+
+Review of the change: the drawn LO path and the whole macro
+-----------------------------------------------------------
+
+The Layout, Views and Integration figures sections of the architecture and its CPU budget were reviewed by reading and arithmetic before any of it was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - F1
+     - high
+     - Two planted circuit faults and the offset trim test's stage-two cases patch the schematics of cm_feedback and lo_buffer. Once those blocks are simulated from their extraction the patches no longer reach the simulation.
+     - A patch on a drawn block also edits its layout script and rebuilds the GDS, or the slip moves to a net of mixer_top.
+     - Not covered yet: both blocks are still schematics, so the patches reach the simulation today. The faults check and the offset trim test on the drawn blocks, when they are drawn.
+   * - F2
+     - high
+     - The whole macro's LVS fails while cells/mixer_top.spice holds its 22 estimated wire-load capacitors, which cannot be drawn.
+     - The wire loads move into a file that the benches include beside the macro, on its xdut nodes.
+     - Not covered yet: the whole macro is not drawn (mixer_top_layout in the pending list). The whole macro's LVS, when it is.
+   * - F3
+     - high
+     - About 400 of CI's 407 core-minutes are whole-macro runs, so an extracted LO path a third more costly takes CI to about 63 minutes, over the 60-minute bound here.
+     - The drawn blocks' cost is paid for by savings in the benches, the configurations run side by side, and the time-outs follow the new measured runs.
+     - Not covered yet: the README's bench table and CI's time on a fresh clone, once the LO path is drawn.
+   * - F4
+     - medium
+     - mixer_core brought all sixteen signal ports out of one edge, so with the buffers on that edge the baseband, tail and bleed nets would run past the buffer row, and a network leaving in phase order must cross one LO pair over another.
+     - The core's LO ports leave on one edge in the order 90, 0, 45, 135 and its baseband, tail and bleed ports on the opposite edge; the network's phases leave chain by chain in the same order.
+     - LAYOUT_F4_COVER
+   * - F5
+     - medium
+     - The bias bench reads 47 device operating points of bias_mirror by instance name, which an extracted bias_mirror renumbers.
+     - Benches read node voltages and drive copies of the devices from them, as the top bench does for the stack margin.
+     - Not covered yet: bias_mirror is a schematic. bias_margin and buffer_reference on the drawn bias_mirror, when it is drawn.

@@ -52,14 +52,7 @@ The second case is a miss of the model: it reads the output offset as a duty-cyc
 
 ## Ports
 
-| port | direction | level | function |
-|---|---|---|---|
-| vdd, vss | supply | 1.71 to 1.89 V | the only supply |
-| rf_p, rf_n | input | AC-coupled | RF, 1 to 2 GHz |
-| lo_p, lo_n | input | DC path to the source | LO, 500 MHz to 1 GHz, 4 dBm available from 50 ohm |
-| ibias | input | about 0.65 V | 50 uA sunk into the macro |
-| trim_i3..trim_i0, trim_q3..trim_q0 | input | CMOS, static | threshold trim of the I and Q lower-level buffers, code 8 is mid scale |
-| bb_i_p, bb_i_n, bb_q_p, bb_q_n | output | common mode 1.36 to 1.52 V | baseband into the filter load (20 kohm across each pair, 1 pF to vss on each output) |
+The port table, with each pin's level, impedance and drive, is in the datasheet's Ports section ([doc/datasheet.md](doc/datasheet.md#ports)). The pins are vdd and vss, rf_p and rf_n, lo_p and lo_n, ibias, the trim words trim_i3..trim_i0 and trim_q3..trim_q0, and the baseband outputs bb_i_p, bb_i_n, bb_q_p and bb_q_n.
 
 ## Layout
 
@@ -107,16 +100,18 @@ The runs outside CI are recorded in doc/: the crossings of the specification's r
 ## Running
 
 ```
-make top              # the whole macro downconverting 1.5 GHz at tt
+make top              # the whole macro downconverting 1.5 GHz at tt and its three mismatch samples
 make gds              # the drawn core, build/gds/mixer_core.gds
 make test             # unit tests, the core's GDS, then signoff run on each configuration in signoff/ beside the offset trim test
 make offset-trim      # the offset trim test alone (about 8 minutes, three trim runs side by side)
 make crossings        # each block's shortest bench at the crossings of the ranges (about 40 minutes)
 make mismatch         # the trim rows with 30 samples at ss_cold
 make trim             # the trim search on transistors and on the model at each corner, written to doc/trim.rst
-make datasheet-plots  # doc/gain_vs_rf.png and doc/output_spectrum.png from the last sign-off's model runs
+make datasheet-plots  # the model bench at the three corners, then doc/gain_vs_rf.png and doc/output_spectrum.png
 make trim-resolution  # the trim bench at tt with mismatch off, on the schematic and the extracted core
 ```
+
+`make top` builds the core's GDS and runs the top bench at tt without mismatch and with its three fixed-seed samples, four runs side by side that took 3.9 minutes on this eight-core machine (commit 8661c43's circuits). Its figures are printed, and signoff leaves its table and values in build/signoff/mixer.sim.top/spec (table.md, values.csv) with each run's deck and log beside them. Every target that simulates builds the GDS it needs first.
 
 The benches are plain ngspice decks in benches/, with their measurement in scripts/ (Python with NumPy). Three block benches stand outside the sign-off configuration and run with plain ngspice from benches/ (`ngspice -b lo_network_ac.sp`, `lo_buffer_tran.sp`, `lo_buffer_trim.sp`). Design failures met on the way, with their causes and fixes, are in doc/failures/.
 
