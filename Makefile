@@ -10,12 +10,13 @@ CROSSING_BENCHES := bias lo_phase top gain supply supply_tone cmfb
 WORST_CROSSING := ss_hot_low_vdd
 MISMATCH_SAMPLES := 30
 MISMATCH_CORNER := ss_cold
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 .PHONY: test unit gds plot datasheet-plots signoff offset-trim top trim trim-resolution crossings mismatch clean
 
-# the offset trim test's three trim runs start with the sign-off and share the cores with its runs
+# every configuration and the offset trim test's trim runs start together and share the cores
 test: unit gds
-	$(MAKE) -j2 signoff offset-trim
+	$(MAKE) -j$(words $(SIGNOFF_RUNS) offset-trim) $(SIGNOFF_RUNS) offset-trim
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -26,11 +27,10 @@ gds:
 plot: gds
 	GDS=$(GDS) $(LAYOUT_PYTHON) layout/plot.py
 
-signoff: gds
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+signoff: $(SIGNOFF_RUNS)
+
+signoff-%: gds
+	signoff run signoff/$*.toml
 
 # deliberate offsets on one lower-level buffer, from tests/cases, must move the transistor search's
 # code and the model's optimum by the same step; a case that fails is listed in signoff/pending
