@@ -3,9 +3,9 @@
 * gate and source nodes are ports so that benches probe them by one name in the schematic and the extracted core
 .subckt gm_stage in_p in_n out_p out_n itail ibleed vg_gm gate_p gate_n source_p source_n vdd vss
 
-* input coupling, corner near 16 MHz with the bias resistors
-xcp in_p gate_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcn in_n gate_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* input coupling, corner near 16 MHz with the bias resistors; top plates on the gates, bottom plates on the rf side
+xcp gate_p in_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcn gate_n in_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * 10 kohm to the replica level
 xrbp gate_p vg_gm vss sky130_fd_pr__res_high_po w=0.69 l=20
 xrbn gate_n vg_gm vss sky130_fd_pr__res_high_po w=0.69 l=20

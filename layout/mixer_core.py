@@ -65,8 +65,9 @@ class Sheet:
         self.box("m3", x - 200, y - 200, x + 200, y + 200)
         self.box("m4", x - 200, y - 200, x + 200, y + 200)
 
-    def place(self, child, x, y, mirror=False):
-        trans = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, x, y)
+    def place(self, child, x, y, mirror=None):
+        # mirror "y" flips x about the y axis, "x" flips y about the x axis
+        trans = db.Trans({None: db.Trans.R0, "y": db.Trans.M90, "x": db.Trans.M0}[mirror], x, y)
         self.cell.insert(db.CellInstArray(child.cell.cell_index(), trans))
 
 
@@ -78,7 +79,7 @@ def contact_span(length):
 
 
 def ring(sheet, box, kind):
-    # tap ring on li, tied on m1 up both sides
+    # tap ring on li, strapped on m1 all round
     x1, y1, x2, y2 = box
     width = 290
     outer = (x1 - width, y1 - width, x2 + width, y2 + width)
@@ -87,11 +88,13 @@ def ring(sheet, box, kind):
     sheet.frame(implant, (outer[0] - 125, outer[1] - 125, outer[2] + 125, outer[3] + 125),
                 (x1 + 125, y1 + 125, x2 - 125, y2 - 125))
     sheet.frame("li", outer, box)
+    sheet.frame("m1", outer, box)
     for xa, xb in ((outer[0], x1), (x2, outer[2])):
         sheet.cuts("licon", xa + 60, y1, xb - 60, y2, CUT, CUT)
         sheet.cuts("mcon", xa + 60, y1 + 200, xb - 60, y2 - 200, CUT, 190)
     for ya, yb in ((outer[1], y1), (y2, outer[3])):
         sheet.cuts("licon", x1 + 200, ya + 60, x2 - 200, yb - 60, CUT, CUT)
+        sheet.cuts("mcon", x1 + 200, ya + 60, x2 - 200, yb - 60, CUT, 190)
     return outer
 
 
@@ -108,7 +111,11 @@ def finger_row(sheet, x0, y_base, kind, w, l, islands, gates, top_buses, bottom_
     stub_right = x - 400 + 500
     dummy_right = stub_right + 650
     right_edge = dummy_right + dummy_width + 700
-    y0 = y_base + 290 + 500 + STRAP + STRAP_GAP + 500 + BUS_PITCH * len(bottom_buses)
+
+    # both bus stacks lie inside the ring, so the ring's m1 crosses no riser
+    ring_bottom = y_base + 290
+    strap_bottom = ring_bottom + 500 + BUS_PITCH * len(bottom_buses) + 500
+    y0 = strap_bottom + STRAP + STRAP_GAP
 
     strips_at = []
     fingers = []
@@ -138,16 +145,24 @@ def finger_row(sheet, x0, y_base, kind, w, l, islands, gates, top_buses, bottom_
 
     # diffusion contacts, li, mcon and m1 for every strip
     strap_top = y0 + w + STRAP_GAP
-    strap_bottom = y0 - STRAP_GAP - STRAP
-    ring_box = (x0, strap_bottom - 500, right_edge, strap_top + STRAP + 500)
-    ring_outer = ring(sheet, ring_box, kind)
     bus_y = {}
     for k, net in enumerate(top_buses):
-        bus_y[net] = ring_outer[3] + 500 + BUS // 2 + k * BUS_PITCH
+        bus_y[net] = strap_top + STRAP + 500 + BUS // 2 + k * BUS_PITCH
     for k, net in enumerate(bottom_buses):
-        bus_y[net] = ring_outer[1] - 500 - BUS // 2 - k * BUS_PITCH
+        bus_y[net] = strap_bottom - 500 - BUS // 2 - k * BUS_PITCH
+    ring_top = strap_top + STRAP + 500 + BUS_PITCH * len(top_buses) + 500
+    ring_box = (x0, ring_bottom, right_edge, ring_top)
+    ring_outer = ring(sheet, ring_box, kind)
     for net, y in bus_y.items():
         sheet.box("m2", ring_outer[0], y - BUS // 2, ring_outer[2], y + BUS // 2)
+
+    def reach(net, y):
+        # a riser runs on to the farther bus of its pair, so p and n cross the same buses
+        partner = net[:-1] + {"p": "n", "n": "p"}.get(net[-1], net[-1])
+        ends = [bus_y[net]]
+        if partner != net and partner in bus_y and (bus_y[partner] > y) == (bus_y[net] > y):
+            ends.append(bus_y[partner])
+        return min(ends) - 160, max(ends) + 160
 
     rows = contact_span(w)
     for centre, net in strips_at:
@@ -156,9 +171,9 @@ def finger_row(sheet, x0, y_base, kind, w, l, islands, gates, top_buses, bottom_
         li_low, li_high = y0 + rows[0] - 80, y0 + rows[-1] + CUT + 80
         sheet.box("li", centre - 85, li_low, centre + 85, li_high)
         sheet.cuts("mcon", centre - 85, li_low, centre + 85, li_high, CUT, 190)
-        target = bus_y[net]
-        sheet.box("m1", centre - 130, min(li_low - 60, target - 160), centre + 130, max(li_high + 60, target + 160))
-        sheet.via1(centre, target)
+        low, high = reach(net, y0 + w // 2)
+        sheet.box("m1", centre - 130, min(li_low - 60, low), centre + 130, max(li_high + 60, high))
+        sheet.via1(centre, bus_y[net])
 
     # gates and straps
     for gx, net in fingers:
@@ -177,9 +192,9 @@ def finger_row(sheet, x0, y_base, kind, w, l, islands, gates, top_buses, bottom_
         sheet.box("npc", stub_left - 270, y + 65 - 100, stub_right + 270, y + STRAP - 65 + 100)
         for sx in (stub_left, stub_right):
             sheet.box("mcon", sx - 85, y + 80, sx + 85, y + 80 + CUT)
-            target = bus_y[net]
-            sheet.box("m1", sx - 130, min(y + 20, target - 160), sx + 130, max(y + STRAP - 20, target + 160))
-            sheet.via1(sx, target)
+            low, high = reach(net, y)
+            sheet.box("m1", sx - 130, min(y + 20, low), sx + 130, max(y + STRAP - 20, high))
+            sheet.via1(sx, bus_y[net])
 
     # dummy gates tied through a poly head under their outer strip
     for strip_x, gx in dummies:
@@ -198,15 +213,19 @@ def finger_row(sheet, x0, y_base, kind, w, l, islands, gates, top_buses, bottom_
     else:
         sheet.box("nwell", ring_outer[0] - 180, ring_outer[1] - 180, ring_outer[2] + 180, ring_outer[3] + 180)
 
-    # ring ties
+    # ring ties where the tie bus crosses the ring
     for sx in (ring_outer[0] + 145, ring_outer[2] - 145):
-        target = bus_y[tie]
-        sheet.box("m1", sx - 130, min(ring_box[1], target - 160), sx + 130, max(ring_box[3], target + 160))
-        sheet.via1(sx, target)
+        sheet.via1(sx, bus_y[tie])
 
-    top = max(bus_y[n] for n in top_buses) + BUS // 2 if top_buses else ring_outer[3]
-    bottom = min(bus_y[n] for n in bottom_buses) - BUS // 2 if bottom_buses else ring_outer[1]
-    return bus_y, (ring_outer[0], bottom, ring_outer[2], top)
+    return bus_y, ring_outer
+
+
+def shielded(nets, side, tie=None):
+    # a vss bus on both sides of every bus
+    buses = []
+    for k, net in enumerate(nets):
+        buses += [f"vss#{side}{k}", net]
+    return buses + [tie or f"vss#{side}{len(nets)}"]
 
 
 def resistor(w, l, name):
@@ -260,7 +279,9 @@ class Channel:
     groups = [["gate_p", "gate_n"], ["source_p", "source_n"], ["gm_p", "gm_n"], ["mid_p", "mid_n"],
               ["bb_p", "bb_n"], ["itail"], ["ibleed"], ["lol_p", "lol_n"], ["lou_p", "lou_n"]]
     own = [net for group in groups for net in group]
-    ports = ["bb_p", "bb_n", "itail", "ibleed", "lol_p", "lol_n", "lou_p", "lou_n"]
+    # lo ports leave across the top, baseband and bias ports across the bottom
+    top_ports = ["lol_p", "lol_n", "lou_p", "lou_n"]
+    bottom_ports = ["bb_p", "bb_n", "itail", "ibleed"]
 
     def __init__(self):
         self.sheet = Sheet("mixer_channel")
@@ -295,29 +316,27 @@ class Channel:
         x0 = self.device_x
         y = 2000
 
-        # input coupling, rf on the top plate
-        cap_p, bottom_p, top_p = capacitor(22000, 22000, "mim_22_inner", 0)
-        cap_n, bottom_n, top_n = capacitor(22000, 22000, "mim_22_outer", 1)
-        s.place(cap_p, x0 + 200, y + 2400)
-        s.place(cap_n, x0 + 200 + 22400 + 1800, y + 2400)
-        self.pin("gate_p", x0, y + 2400 + bottom_p)
-        self.pin("gate_n", x0 + 200 + 22400 + 1800, y + 2400 + bottom_n)
-        self.pin("rf_p", x0 + 200 + 700, y + 2400 + top_p)
-        self.pin("rf_n", x0 + 200 + 22400 + 1800 + 700, y + 2400 + top_n)
-
-        # bias resistors beside the caps, vg_gm heads on top
+        # input coupling: the n capacitor is the p one mirrored below it, bottom plates on rf facing each other
+        coupling, bottom, top = capacitor(22000, 22000, "mim_22", 0)
         bias, pin_offset = resistor(690, 20000, "res_0p69_20")
-        rx = x0 + 2 * 22400 + 1800 + 1500
-        ry = y + 2400 + 12000
-        for k, net in enumerate(("gate_p", "gate_n")):
-            cx = rx + k * 2500
-            s.place(bias, cx, ry)
-            s.via1(cx, ry + pin_offset)
-            self.pin("vg_gm", cx, ry + pin_offset)
-            head = ry - pin_offset + (500 if k == 0 else -500)
-            s.via1(cx, head)
-            self.pin(net, cx, head)
-        y = ry + pin_offset + HEAD + 2000
+        rx, cx = x0 + 1500, x0 + 3500
+        low = y + 2400
+        high = low + 22000 + 2 * 1600 + 400
+        s.place(coupling, cx, low + 22000, mirror="x")
+        s.place(coupling, cx, high)
+        gate = {"gate_n": low + 22000 - top, "gate_p": high + top}
+        self.pin("rf_n", cx, low + 22000 - bottom)
+        self.pin("rf_p", cx, high + bottom)
+
+        # bias resistors beside their capacitors, gate heads level with the top plate pins
+        for net, sign in (("gate_n", 1), ("gate_p", -1)):
+            centre = gate[net] + sign * pin_offset
+            s.place(bias, rx, centre)
+            s.via1(rx, gate[net])
+            self.pin(net, cx + 700, gate[net])
+            s.via1(rx, centre + sign * pin_offset)
+            self.pin("vg_gm", rx, centre + sign * pin_offset)
+        y = gate["gate_p"] + HEAD + 2000
 
         # tail: 17 fingers a side and the diode, paired so both centroids lie within 0.06 finger of the middle
         a, b = "source_p", "source_n"
@@ -333,7 +352,7 @@ class Channel:
         right += [b]
         islands = [(left, ["itail"] * (len(left) - 1)), (right, ["itail"] * (len(right) - 1))]
         bus_y, box = finger_row(s, x0, y, "n", 8000, 500, islands, {"itail": "top"},
-                                ["itail", "source_p", "source_n"], ["vss"], "vss")
+                                shielded(["itail", "source_p", "source_n"], "top"), ["vss"], "vss")
         self.buses(bus_y, box)
         y = box[3] + 2500
 
@@ -351,14 +370,15 @@ class Channel:
         self.pin("source_n", x0, cy - offset)
         y = cy + offset + HEAD + 2000
 
-        # gm pair, units in ABBA ABBA
+        # gm pair, units in ABBA BAAB
         unit_p = (["source_p", "gm_p", "source_p"], ["gate_p"] * 2)
         unit_n = (["source_n", "gm_n", "source_n"], ["gate_n"] * 2)
-        order = [unit_p, unit_n, unit_n, unit_p, unit_p, unit_n, unit_n, unit_p]
+        # common centroid, the right half the left one mirrored with p and n swapped
+        order = [unit_p, unit_n, unit_n, unit_p, unit_n, unit_p, unit_p, unit_n]
         bus_y, box = finger_row(s, x0, y, "n", 6000, 150, order,
                                 {"gate_p": "top", "gate_n": "bottom"},
-                                ["gm_p", "gm_n", "vss#1", "gate_p", "vss#2"],
-                                ["source_p", "source_n", "vss#3", "gate_n", "vss"], "vss")
+                                shielded(["gm_p", "gm_n", "gate_p"], "top"),
+                                shielded(["source_p", "source_n", "gate_n"], "bottom", "vss"), "vss")
         self.buses(bus_y, box)
         y = box[3] + 2000
 
@@ -367,15 +387,14 @@ class Channel:
             inputs = ("gm_p", "gm_n") if level == "lower" else ("mid_p", "mid_n")
             outputs = ("mid_p", "mid_n") if level == "lower" else ("bb_p", "bb_n")
             lo = ("lol_p", "lol_n") if level == "lower" else ("lou_p", "lou_n")
+            # the second island is the first mirrored with the signal nets swapped, gates kept on their phase
+            strips = [outputs[0], inputs[0], outputs[1], inputs[1]] * 2 + [outputs[0]]
             gate_nets = [lo[k % 2] for k in range(8)]
-            islands = []
-            for a, b in ((0, 1), (1, 0)):
-                strips = [outputs[a], inputs[a], outputs[b], inputs[b]] * 2 + [outputs[a]]
-                islands.append((strips, gate_nets))
-            # each lo bus between two vss buses
+            swap = {outputs[0]: outputs[1], outputs[1]: outputs[0], inputs[0]: inputs[1], inputs[1]: inputs[0]}
+            islands = [(strips, gate_nets), ([swap[net] for net in reversed(strips)], gate_nets[::-1])]
             bus_y, box = finger_row(s, x0, y, "n", 5000, 150, islands, {lo[0]: "top", lo[1]: "bottom"},
-                                    [outputs[0], outputs[1], "vss#1", lo[0], "vss#2"],
-                                    [inputs[0], inputs[1], "vss#3", lo[1], "vss"], "vss")
+                                    shielded([outputs[0], outputs[1], lo[0]], "top"),
+                                    shielded([inputs[0], inputs[1], lo[1]], "bottom", "vss"), "vss")
             self.buses(bus_y, box)
             y = box[3] + 2000
 
@@ -392,7 +411,7 @@ class Channel:
         right += ["gm_n"]
         islands = [(left, ["ibleed"] * (len(left) - 1)), (right, ["ibleed"] * (len(right) - 1))]
         bus_y, box = finger_row(s, x0, y, "p", 6000, 350, islands, {"ibleed": "top"},
-                                ["ibleed", "gm_p", "gm_n"], ["vdd"], "vdd")
+                                shielded(["ibleed", "gm_p", "gm_n"], "top"), ["vdd"], "vdd")
         self.buses(bus_y, box)
         y = box[3] + 2500
 
@@ -410,37 +429,56 @@ class Channel:
         self.pin("vdd", x0, cy + offset)
         y = cy + offset + HEAD + 2500
 
-        # 16 um caps: tail and bleed, then the outputs
+        # 16 um caps: tail and bleed side by side
         caps = [capacitor(16000, 16000, f"mim_16_{k}", k) for k in range(2)]
-        for nets in (("itail", "vss", "ibleed", "vdd"), ("bb_p", "vss", "bb_n", "vss")):
-            y += 2400
-            for k, (cap, bottom, top) in enumerate(caps):
-                s.place(cap, x0 + 200 + k * 18600, y)
-                self.pin(nets[2 * k], x0 + 200 + k * 18600 + 700, y + top)
-                self.pin(nets[2 * k + 1], x0 + 200 + k * 18600, y + bottom)
-            y += 16000 + 3700
-        self.top = y
+        y += 2400
+        for k, (cap, bottom, top), (top_net, bottom_net) in zip(range(2), caps, (("itail", "vss"), ("ibleed", "vdd"))):
+            s.place(cap, x0 + 200 + k * 18600, y)
+            self.pin(top_net, x0 + 200 + k * 18600 + 700, y + top)
+            self.pin(bottom_net, x0 + 200 + k * 18600, y + bottom)
+        y += 16000 + 3700
+
+        # outputs stacked like the coupling pair, bottom plates on vss facing each other
+        cap, bottom, top = caps[0]
+        low = y + 2400
+        high = low + 16000 + 2 * 1600 + 400
+        s.place(cap, x0 + 200, low + 16000, mirror="x")
+        s.place(cap, x0 + 200, high)
+        self.pin("bb_n", x0 + 200 + 700, low + 16000 - top)
+        self.pin("vss", x0 + 200, low + 16000 - bottom)
+        self.pin("vss", x0 + 200, high + bottom)
+        self.pin("bb_p", x0 + 200 + 700, high + top)
+        self.top = high + 16000 + 3700
         self.route()
 
     def route(self):
         s = self.sheet
-        low = min(y for pins in self.pins.values() for _, y in pins) - 400
+        self.low = min(y for pins in self.pins.values() for _, y in pins) - 400
         for shield in self.shields:
             tx, width = self.track_x[shield]
-            s.box("m3", tx - width // 2, low, tx + width // 2, self.top)
+            s.box("m3", tx - width // 2, self.low, tx + width // 2, self.top)
             for _, y in self.pins["vss"]:
                 s.via2(tx, y)
+
+        # both tracks of a pair span the same extent
+        extent = {}
+        for group in [[net] for net in self.shared] + self.groups:
+            ys = [y for net in group for _, y in self.pins[net]]
+            low, high = min(ys) - 400, max(ys) + 400
+            if group[0] in self.top_ports:
+                high = self.top
+            if group[0] in self.bottom_ports:
+                low = self.low
+            extent.update({net: (low, high) for net in group})
+
         for net, pins in self.pins.items():
-            if not pins:
-                continue
             if net in ("rf_p", "rf_n"):
                 for x, y in pins:
                     s.box("m2", 0, y - 200, x, y + 200)
                 continue
             tx, width = self.track_x[net]
-            ys = [y for _, y in pins]
-            high = self.top if net in self.ports else max(ys) + 400
-            s.box("m3", tx - width // 2, min(ys) - 400, tx + width // 2, high)
+            low, high = extent[net]
+            s.box("m3", tx - width // 2, low, tx + width // 2, high)
             for x, y in pins:
                 start = 0 if net in self.shared else tx - 200
                 s.box("m2", start, y - 200, x, y + 200)
@@ -452,7 +490,7 @@ def build(path):
     channel.draw()
     top = Sheet("mixer_core")
     top.place(channel.sheet, 0, 0)
-    top.place(channel.sheet, 0, 0, mirror=True)
+    top.place(channel.sheet, 0, 0, mirror="y")
 
     names = {
         "q": {"bb_p": "bb_q_p", "bb_n": "bb_q_n", "itail": "itail_q", "ibleed": "ibleed_q",
@@ -463,7 +501,8 @@ def build(path):
     for side, sign in (("q", 1), ("i", -1)):
         for net, port in names[side].items():
             tx, width = channel.track_x[net]
-            x, y = sign * tx, channel.top - 300
+            edge = channel.top - 300 if net in channel.top_ports else channel.low + 300
+            x, y = sign * tx, edge
             top.box("m3", x - width // 2, y - 300, x + width // 2, y + 300)
             top.cell.shapes(layer["m3_label"]).insert(db.Text(port, db.Trans(x, y)))
     for net in ("rf_p", "rf_n", "vg_gm", "vdd", "vss"):
