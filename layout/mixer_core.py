@@ -303,6 +303,8 @@ class Channel:
         self.pins = {net: [] for net in self.track_x if net not in self.shields}
         self.pins["rf_p"] = []
         self.pins["rf_n"] = []
+        # label points for the picture
+        self.blocks = {}
 
     def pin(self, net, x, y):
         self.pins[net].append((x, y))
@@ -336,6 +338,8 @@ class Channel:
             self.pin(net, cx + 700, gate[net])
             s.via1(rx, centre + sign * pin_offset)
             self.pin("vg_gm", rx, centre + sign * pin_offset)
+        self.blocks["coupling caps"] = (cx + 11000, high - 1800)
+        self.blocks["bias"] = (rx, gate["gate_p"] - pin_offset)
         y = gate["gate_p"] + HEAD + 2000
 
         # tail: 17 fingers a side and the diode, paired so both centroids lie within 0.06 finger of the middle
@@ -354,6 +358,7 @@ class Channel:
         bus_y, box = finger_row(s, x0, y, "n", 8000, 500, islands, {"itail": "top"},
                                 shielded(["itail", "source_p", "source_n"], "top"), ["vss"], "vss")
         self.buses(bus_y, box)
+        self.blocks["tail"] = ((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
         y = box[3] + 2500
 
         # degeneration, two in parallel
@@ -368,6 +373,7 @@ class Channel:
         s.box("m2", x0, cy - offset - 200, x0 + 4000 + 8000, cy - offset + 200)
         self.pin("source_p", x0, cy + offset)
         self.pin("source_n", x0, cy - offset)
+        self.blocks["degeneration"] = (x0 + 8000, cy)
         y = cy + offset + HEAD + 2000
 
         # gm pair, units in ABBA BAAB
@@ -380,6 +386,7 @@ class Channel:
                                 shielded(["gm_p", "gm_n", "gate_p"], "top"),
                                 shielded(["source_p", "source_n", "gate_n"], "bottom", "vss"), "vss")
         self.buses(bus_y, box)
+        self.blocks["gm pair"] = ((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
         y = box[3] + 2000
 
         # quads, switches interleaved finger by finger
@@ -396,6 +403,7 @@ class Channel:
                                     shielded([outputs[0], outputs[1], lo[0]], "top"),
                                     shielded([inputs[0], inputs[1], lo[1]], "bottom", "vss"), "vss")
             self.buses(bus_y, box)
+            self.blocks[f"{level} quad"] = ((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
             y = box[3] + 2000
 
         # bleeds: 9 fingers a side and the diode, centroids within 0.11 finger of the middle
@@ -413,6 +421,7 @@ class Channel:
         bus_y, box = finger_row(s, x0, y, "p", 6000, 350, islands, {"ibleed": "top"},
                                 shielded(["ibleed", "gm_p", "gm_n"], "top"), ["vdd"], "vdd")
         self.buses(bus_y, box)
+        self.blocks["bleeds"] = ((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
         y = box[3] + 2500
 
         # loads, vdd heads on top
@@ -427,6 +436,7 @@ class Channel:
             self.pin(net, cx, head)
         s.box("m2", x0, cy + offset - 200, x0 + 3000 + 6000, cy + offset + 200)
         self.pin("vdd", x0, cy + offset)
+        self.blocks["loads"] = (x0 + 6000, cy)
         y = cy + offset + HEAD + 2500
 
         # 16 um caps: tail and bleed side by side
@@ -436,6 +446,7 @@ class Channel:
             s.place(cap, x0 + 200 + k * 18600, y)
             self.pin(top_net, x0 + 200 + k * 18600 + 700, y + top)
             self.pin(bottom_net, x0 + 200 + k * 18600, y + bottom)
+            self.blocks[f"{top_net[1:]} cap"] = (x0 + 8200 + k * 18600, y + 8000)
         y += 16000 + 3700
 
         # outputs stacked like the coupling pair, bottom plates on vss facing each other
@@ -448,6 +459,7 @@ class Channel:
         self.pin("vss", x0 + 200, low + 16000 - bottom)
         self.pin("vss", x0 + 200, high + bottom)
         self.pin("bb_p", x0 + 200 + 700, high + top)
+        self.blocks["output caps"] = (x0 + 8200, high - 1800)
         self.top = high + 16000 + 3700
         self.route()
 
