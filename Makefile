@@ -11,7 +11,7 @@ WORST_CROSSING := ss_hot_low_vdd
 MISMATCH_SAMPLES := 30
 MISMATCH_CORNER := ss_cold
 
-.PHONY: test unit gds plot datasheet-plots signoff offset-trim top trim trim-resolution crossings mismatch clean
+.PHONY: test unit gds plot pn-table datasheet-plots signoff offset-trim top trim trim-resolution crossings mismatch clean
 
 # the offset trim test's three trim runs start with the sign-off and share the cores with its runs
 test: unit gds
@@ -25,6 +25,10 @@ gds:
 
 plot: gds
 	GDS=$(GDS) $(LAYOUT_PYTHON) layout/plot.py
+
+# p/n table of the core's extraction from the last signoff run of signoff/mixer_core.toml
+pn-table:
+	$(PYTHON) scripts/pn_table.py build/signoff/mixer_core/netlists/mixer_core.spice
 
 signoff: gds
 	for config in signoff/*.toml; do \

@@ -5,7 +5,7 @@ The trim bench's figures rest on DC shifts of one to two millivolts on outputs n
 
 ``make trim-resolution`` runs the bench at tt with mismatch off twice. The first run uses the schematic of mixer_core (``--schematic``), whose p and n sides are alike by construction, so what it reports is the bench's own floor; this is the resolution that must lie above 60 dB. The second run uses the extracted core, so it adds the drawn core's systematic leakage, a figure of the circuit.
 
-Both runs below are from commit e815928, side by side with the mismatch run, each about 8 minutes on one core.
+The schematic run and the first extracted run below are from commit e815928, side by side with the mismatch run, each about 8 minutes on one core. The second extracted run is the second half of ``make trim-resolution`` alone (``signoff sim signoff/mixer.toml trim --corner tt --samples 0 --out build/resolution/extracted``) on the symmetric layout of commit 7b4b789, 7.4 minutes on one core. The schematic run was not repeated, because the bench did not change at tt.
 
 .. list-table::
    :header-rows: 1
@@ -14,15 +14,19 @@ Both runs below are from commit e815928, side by side with the mismatch run, eac
      - LO 500 MHz, I and Q
      - LO 1 GHz, I and Q
      - chosen code, I and Q
-   * - schematic core: the bench's floor
+   * - schematic core: the bench's floor (commit e815928)
      - 69.9 dB, 84.7 dB
      - 73.0 dB, 66.7 dB
      - 8, 8
-   * - extracted core: the bench and the drawn core
+   * - extracted core, shielded layout (commit e815928)
      - 56.9 dB, 59.4 dB
      - 54.2 dB, 55.2 dB
      - 8, 8
+   * - extracted core, symmetric layout (commit 7b4b789)
+     - 60.4 dB, 64.1 dB
+     - 58.9 dB, 59.5 dB
+     - 8, 8
 
-The bench's resolution is 66.7 dB, its worst figure on the schematic core, above the 60 dB it must show. The lower buffers' duty-cycle errors there were 0.003% at 500 MHz and 0.007% at 1 GHz.
+The bench's resolution is 66.7 dB, its worst figure on the schematic core, above the 60 dB it must show. The lower buffers' duty-cycle errors there were 0.003% at 500 MHz and 0.007% at 1 GHz, and 0.006% to 0.008% at 500 MHz and 0.011% to 0.018% at 1 GHz over the four phases in the run on the symmetric layout.
 
-The drawn core leaves a systematic residual near 54 dB at 1 GHz, 19 dB above the 35 dB stretch figure, so it moves a trimmed figure near 35 dB by at most about 1 dB. It comes from the remaining differences between the p and n sides of the LO wiring. The first layout (commit 2433ab1) left 43.4 dB here, and doc/failures/mixer_core_lo_asymmetry.rst gives its cause and the fix.
+The symmetric layout leaves a systematic residual of 58.9 dB at 1 GHz, 24 dB above the 35 dB stretch figure, so it moves a trimmed figure near 35 dB by at most about 0.5 dB. It is still 8 dB below the bench's floor. Its extraction has every p/n pair within 2% and every LO coupling into a signal pair within 0.05 fF (p/n capacitance of the extracted mixer_core, Symmetric layout), so what is left is not in those figures. The largest difference that remains is between an LO p net and its own n net on the same signal net, about 0.5 fF on every level. The first layout (commit 2433ab1) left 43.4 dB here and the shielded layout 54.2 dB; Unequal LO wiring in the first mixer_core layout gives their causes and the fixes.
