@@ -12,7 +12,7 @@ MISMATCH_SAMPLES := 30
 MISMATCH_CORNER := ss_cold
 SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-.PHONY: test unit gds plot datasheet-plots signoff offset-trim top trim trim-resolution crossings mismatch clean
+.PHONY: test unit gds plot pn-table datasheet-plots signoff offset-trim top trim trim-resolution crossings mismatch clean
 
 # every configuration and the offset trim test's trim runs start together and share the cores
 test: unit gds
@@ -26,6 +26,10 @@ gds:
 
 plot: gds
 	GDS=$(GDS) $(LAYOUT_PYTHON) layout/plot.py
+
+# p/n table of the core's extraction from the last signoff run of signoff/mixer_core.toml
+pn-table:
+	$(PYTHON) scripts/pn_table.py build/signoff/mixer_core/netlists/mixer_core.spice
 
 signoff: $(SIGNOFF_RUNS)
 
