@@ -465,7 +465,9 @@ class Channel:
 
     def route(self):
         s = self.sheet
-        self.low = min(y for pins in self.pins.values() for _, y in pins) - 400
+        # the bottom ports reach the cell's lower edge, below the bias resistor's implant
+        lowest_pin = min(y for pins in self.pins.values() for _, y in pins) - 400
+        self.low = min(lowest_pin, s.cell.bbox().bottom)
         for shield in self.shields:
             tx, width = self.track_x[shield]
             s.box("m3", tx - width // 2, self.low, tx + width // 2, self.top)
