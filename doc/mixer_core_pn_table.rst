@@ -8,7 +8,7 @@ scripts/pn_table.py reads the extracted netlist that ``signoff run signoff/mixer
 Symmetric layout
 ----------------
 
-The table below was printed by ``python3 scripts/pn_table.py`` from the extraction of ``signoff run signoff/mixer_core.toml`` on the layout of commit 7b4b789 (extracted layout, SIGNOFF PASS). Every entry is within its limit. The worst pair is mid_i and mid_q to vss at 1.8% (0.26 fF), and the worst LO coupling is lo90_p and lo135_p into their outputs at 0.013 fF.
+The table below was printed by ``python3 scripts/pn_table.py`` from the extraction of ``signoff run signoff/mixer_core.toml`` on the layout of commit 1b10215 (extracted layout, SIGNOFF PASS). Every entry is within its limit. The worst pair is mid_i and mid_q to vss at 1.8% (0.26 fF), and the worst LO coupling is lo90_p and lo135_p into their outputs at 0.013 fF.
 
 .. list-table::
    :header-rows: 1
@@ -22,59 +22,59 @@ The table below was printed by ``python3 scripts/pn_table.py`` from the extracti
      - within 2%
    * - bb_i
      - total
-     - 100.05
-     - 100.11
+     - 100.22
+     - 100.28
      - +0.05
      - 0.1
      - yes
    * - bb_i
      - to vss
-     - 62.06
-     - 61.44
+     - 62.15
+     - 61.53
      - -0.62
      - 1.0
      - yes
    * - bb_q
      - total
-     - 100.05
-     - 100.11
+     - 100.22
+     - 100.28
      - +0.05
      - 0.1
      - yes
    * - bb_q
      - to vss
-     - 62.06
-     - 61.44
+     - 62.15
+     - 61.53
      - -0.62
      - 1.0
      - yes
    * - gate_i
      - total
      - 85.58
-     - 86.08
-     - +0.50
-     - 0.6
+     - 86.19
+     - +0.61
+     - 0.7
      - yes
    * - gate_i
      - to vss
      - 29.00
-     - 29.07
-     - +0.07
-     - 0.2
+     - 29.14
+     - +0.15
+     - 0.5
      - yes
    * - gate_q
      - total
      - 85.58
-     - 86.08
-     - +0.50
-     - 0.6
+     - 86.19
+     - +0.61
+     - 0.7
      - yes
    * - gate_q
      - to vss
      - 29.00
-     - 29.07
-     - +0.07
-     - 0.2
+     - 29.14
+     - +0.15
+     - 0.5
      - yes
    * - gm_i
      - total

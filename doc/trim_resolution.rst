@@ -5,7 +5,7 @@ The trim bench's figures rest on DC shifts of one to two millivolts on outputs n
 
 ``make trim-resolution`` runs the bench at tt with mismatch off twice. The first run uses the schematic of mixer_core (``--schematic``), whose p and n sides are alike by construction, so what it reports is the bench's own floor; this is the resolution that must lie above 60 dB. The second run uses the extracted core, so it adds the drawn core's systematic leakage, a figure of the circuit.
 
-The schematic run and the first extracted run below are from commit e815928, side by side with the mismatch run, each about 8 minutes on one core. The second extracted run is the second half of ``make trim-resolution`` alone (``signoff sim signoff/mixer.toml trim --corner tt --samples 0 --out build/resolution/extracted``) on the symmetric layout of commit 7b4b789, 7.4 minutes on one core. The schematic run was not repeated, because the bench did not change at tt.
+The schematic run and the first extracted run below are from commit e815928, side by side with the mismatch run, each about 8 minutes on one core. The second extracted run is the second half of ``make trim-resolution`` (``signoff sim signoff/mixer.toml trim --corner tt --samples 0 --out build/resolution/extracted``) on the symmetric layout of commit 1b10215, 7.6 minutes on one core. The same run on commit 7b4b789, whose bottom port tracks stopped 0.84 um short of the cell's edge, gave the same figures within 0.01 dB. The schematic run was not repeated, because the bench did not change at tt.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +22,7 @@ The schematic run and the first extracted run below are from commit e815928, sid
      - 56.9 dB, 59.4 dB
      - 54.2 dB, 55.2 dB
      - 8, 8
-   * - extracted core, symmetric layout (commit 7b4b789)
+   * - extracted core, symmetric layout (commit 1b10215)
      - 60.4 dB, 64.1 dB
      - 58.9 dB, 59.5 dB
      - 8, 8

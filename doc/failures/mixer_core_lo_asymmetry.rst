@@ -21,4 +21,4 @@ Cause: the shielded layout of commit e815928 still drew p and n differently. Eac
 
 Fix: layout/mixer_core.py now gives both tracks of every pair the same extent, puts a vss bus on both sides of every bus, and runs each strip's riser on to the farther bus of its pair, so p and n cross the same buses. The second island of each quad is the first mirrored with its input and output nets swapped and each gate kept on its LO phase, and the gm units are in ABBA BAAB order, the right half the left one mirrored with p and n swapped. The coupling capacitors and the output capacitors are stacked, the n one the p one mirrored, with the coupling capacitors' bottom plates on rf and their top plates on the gm gates (the plate order in gm_stage follows, for LVS). Every guard ring lies outside its bus stacks and is strapped on m1 on all four sides. The LO ports leave across the top edge and the baseband, tail and bleed ports across the bottom. The core grew from 29,311 to 31,828 um2.
 
-Result: every p/n pair of the extraction is within 2% and every LO coupling into a signal pair within 0.05 fF (p/n capacitance of the extracted mixer_core). With mismatch off the trim bench at tt gave 58.9 dB at 1 GHz and 60.4 dB at 500 MHz on the extracted core, at code 8 on both channels (commit 7b4b789; Trim bench resolution).
+Result: every p/n pair of the extraction is within 2% and every LO coupling into a signal pair within 0.05 fF (p/n capacitance of the extracted mixer_core). With mismatch off the trim bench at tt gave 58.9 dB at 1 GHz and 60.4 dB at 500 MHz on the extracted core, at code 8 on both channels (commit 1b10215; Trim bench resolution).
