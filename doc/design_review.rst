@@ -200,8 +200,8 @@ The signed-off macro was reviewed by simulation and by reading: a whole CI run f
    * - E4
      - high
      - The drawn core was not symmetric: every LO n track was 14.2 um longer than its p track, each n bus lay beside a vss bus and each p bus beside the ring, and the second quad island was a shifted copy. The core's LO rejection floor with mismatch off was 54.2 dB at 1 GHz.
-     - LAYOUT_E4_FIX
-     - LAYOUT_E4_COVER
+     - Both tracks of every pair span the same extent, every bus lies between two vss buses, the second island of each quad is the first mirrored with its input and output nets swapped, the coupling and output capacitors are stacked in mirrored pairs with the coupling capacitors' bottom plates on rf, and every guard ring is strapped on all four sides.
+     - scripts/pn_table.py and its tests (tests/test_pn_table.py); the p/n table of the mended core in doc/mixer_core_pn_table.rst, every pair within 2% and every LO coupling into a signal pair within 0.05 fF; make trim-resolution, 58.9 dB at 1 GHz on the mended extracted core (doc/trim_resolution.rst, commit 1b10215).
    * - E5
      - high
      - make top, the README's first command, failed on a fresh clone, because no GDS of the core existed until make gds.
@@ -261,7 +261,7 @@ The Layout, Views and Integration figures sections of the architecture and its C
      - medium
      - mixer_core brought all sixteen signal ports out of one edge, so with the buffers on that edge the baseband, tail and bleed nets would run past the buffer row, and a network leaving in phase order must cross one LO pair over another.
      - The core's LO ports leave on one edge in the order 90, 0, 45, 135 and its baseband, tail and bleed ports on the opposite edge; the network's phases leave chain by chain in the same order.
-     - LAYOUT_F4_COVER
+     - The core's half is built: its LO ports leave across the top edge in the order 90, 0, 45, 135 and its baseband, tail and bleed ports across the bottom (layout/mixer_core.py, signoff run signoff/mixer_core.toml). The network's side, the p/n tables of the drawn LO blocks and the whole macro's LVS are not covered yet.
    * - F5
      - medium
      - The bias bench reads 47 device operating points of bias_mirror by instance name, which an extracted bias_mirror renumbers.

@@ -58,7 +58,7 @@ The port table, with each pin's level, impedance and drive, is in the datasheet'
 
 ![mixer_core layout](doc/mixer_core_layout.png)
 
-mixer_core measures 154.3 um by 190.0 um (29,311 um2). The Q channel is drawn once and the I channel is its mirror. Each gm pair is laid out in two-finger units in ABBA order with dummies, the tail and bleed halves are interleaved around their diodes, and each quad is two islands of eight fingers with p and n swapped between them, its four switches interleaved finger by finger, so both outputs carry the same diffusion. Each net runs on its own m3 track, with a vss shield track between every pair of tracks, and each LO bus and gm gate bus lies between two vss buses, so the p and n sides of every pair see the same neighbours (doc/failures/mixer_core_lo_asymmetry.rst gives the LO rejection this is worth). Every NMOS row has a p-tap guard ring and the bleeds an n-tap ring. `make gds` writes build/gds/mixer_core.gds, and `make plot` makes the picture above from it.
+mixer_core measures 124.6 um by 255.5 um (31,828 um2). The Q channel is drawn once and the I channel is its mirror. The gm units are in ABBA BAAB order with dummies, the tail and bleed halves are interleaved around their diodes, and each quad is two islands of eight fingers, the second the first mirrored with its input and output nets swapped, so both outputs of every quad carry the same diffusion and wiring. The coupling capacitors and the output capacitors are stacked in mirrored pairs, the coupling capacitors with their bottom plates on rf. Each net runs on its own m3 track with a vss shield track between every pair of tracks, both tracks of every pair span the same extent, every bus lies between two vss buses, and every guard ring is strapped on m1 on all four sides. The extraction matches p against n within 2% on every pair and each LO coupling into a signal pair within 0.05 fF (doc/mixer_core_pn_table.rst, printed by scripts/pn_table.py, `make pn-table`). The LO ports leave across the top edge in the order 90, 0, 45, 135, the baseband, tail and bleed ports across the bottom edge, and rf, vg_gm, vdd and vss are on m2 on the vertical centre line. doc/failures/mixer_core_lo_asymmetry.rst gives the LO rejection that each step of this symmetry is worth. `make gds` writes build/gds/mixer_core.gds, and `make plot` makes the picture above from it.
 
 ## Results
 
@@ -95,7 +95,7 @@ Every transistor figure below comes from `signoff run signoff/mixer.toml` in the
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. The noise bench holds both quads in one switching state with the gate levels from bias_mirror, leaves the LO buffers out, adds the thermal noise of the res_high_po loads and degeneration by hand (the kit's model of that resistor is noiseless), and scales by pi^2/8 for square-wave commutation.
 
-The runs outside CI are recorded in doc/: the crossings of the specification's ranges (doc/crossings.rst), 30 mismatch samples of the trim rows at ss_cold (doc/mismatch.rst) the trim bench's resolution with mismatch off (doc/trim_resolution.rst: 66.7 dB on the schematic core, the bench's floor, and 54.2 dB on the extracted core) and the slips tried for the model's planted fault (doc/model_fault.rst). The open items, each with its reason, are in signoff/pending.
+The runs outside CI are recorded in doc/: the crossings of the specification's ranges (doc/crossings.rst), 30 mismatch samples of the trim rows at ss_cold (doc/mismatch.rst) the trim bench's resolution with mismatch off (doc/trim_resolution.rst: 66.7 dB on the schematic core, the bench's floor, and 58.9 dB on the extracted core) and the slips tried for the model's planted fault (doc/model_fault.rst). The open items, each with its reason, are in signoff/pending.
 
 ## Running
 
