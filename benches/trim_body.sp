@@ -57,5 +57,5 @@ cfilter_qn bb_q_n 0 1p
 .save v(bb_i_p) v(bb_i_n) v(bb_q_p) v(bb_q_n)
 .save v(xdut.lo0_p) v(xdut.lo0_n) v(xdut.lo45_p) v(xdut.lo45_n)
 .save v(xdut.lo90_p) v(xdut.lo90_n) v(xdut.lo135_p) v(xdut.lo135_n)
-* the lower buffers' trimmed stage, for the model's trim terms
+* the lower buffers' trimmed stage, for the one-hot operating points
 .save v(xdut.xbuf0.stage2_p) v(xdut.xbuf0.stage2_n) v(xdut.xbuf45.stage2_p) v(xdut.xbuf45.stage2_n)

@@ -1,9 +1,10 @@
 // Bench of the macro model. Options:
 //   +terms=PATH     terms file, lines "name = value", '#' starts a comment (required)
-//   +run=NAME       two_tone, lor or all (default all)
-//   +pin_dbm=P      level of each two-tone tone, dBm available into 100 ohm (default -30)
+//   +run=NAME       two_tone, gain, lor or all (default all)
+//   +pin_dbm=P      level of each tone of the two-tone and gain runs, dBm available into 100 ohm
+//                   (default -30)
 //   +steps=N        model steps per LO period (default 256, at least 64)
-// Terms, every one required:
+// Terms, each required by the runs that read it (lor reads them all):
 //   gain_db                     conversion gain at low IF, 2 f_lo + IF to IF, dB
 //   rf_pole_hz, if_pole_hz      first-order poles before the transconductor and at the output
 //   vip3_v                      peak differential input voltage at the third-order intercept
@@ -11,7 +12,8 @@
 //                               duty error of each LO buffer at code 8, fraction of a period
 //   weight_i_b0_<lo> .. weight_i_b3_<lo>, weight_q_b0_<lo> .. weight_q_b3_<lo>
 //                               duty error per trim bit of lo0 (I) and lo45 (Q), signed fraction
-// with <lo> = 500m and 1g, the LO frequencies; the two-tone run at 995 MHz takes the 1g terms.
+// with <lo> = 500m and 1g, the LO frequencies. The two-tone and gain runs hold code 8 at 995 MHz
+// and read the 1g duty errors but no weights, which multiply zero at code 8.
 // Figures are printed as "name = number".
 module mixer_model_tb;
   localparam real PI = 3.141592653589793;
@@ -23,6 +25,8 @@ module mixer_model_tb;
   localparam real F_TONE_1 = 2.005e9;
   localparam real F_TONE_2 = 2.010e9;
   localparam real WINDOW_TWO_TONE = 200e-9; // one period of the 5 MHz spacing
+  localparam real F_GAIN = 2.0e9;          // single tone, IF 10 MHz
+  localparam real WINDOW_GAIN = 200e-9;    // whole periods of the LO and the IF
   localparam int LEAK_PERIODS = 2;
   localparam real SETTLE_TAUS = 16.0;      // exp(-16): below 1e-6 of the step response
   localparam real DUTY_LIMIT = 0.1;        // keeps the two levels' edges out of one step
@@ -73,6 +77,7 @@ module mixer_model_tb;
     int k;
     k = term_index(name);
     if (k < 0) $fatal(1, "bench asks for %s, which is not a term", name);
+    if (!term_given[k]) $fatal(1, "terms file lacks the term %s", name);
     return term_value[k];
   endfunction
 
@@ -129,23 +134,22 @@ module mixer_model_tb;
       term_given[k] = 1;
     end
     $fclose(fd);
-    for (k = 0; k < N_TERMS; k++)
-      if (!term_given[k]) $fatal(1, "terms file %s lacks the term %s", path, term_name[k]);
   endtask
 
-  task automatic check_terms;
+  task automatic check_terms(input bit trimmed);
     string los[2];
     real reach;
     los = '{"500m", "1g"};
     if (term("rf_pole_hz") <= 0.0 || term("if_pole_hz") <= 0.0 || term("vip3_v") <= 0.0)
       $fatal(1, "rf_pole_hz, if_pole_hz and vip3_v must be positive");
     foreach (los[l]) begin
+      if (!trimmed && los[l] != "1g") continue;
       // the trimmed levels at their farthest code
       reach = $abs(term({"duty_lo0_", los[l]}));
-      for (int b = 0; b < 4; b++) reach += $abs(term($sformatf("weight_i_b%0d_%s", b, los[l])));
+      if (trimmed) for (int b = 0; b < 4; b++) reach += $abs(term($sformatf("weight_i_b%0d_%s", b, los[l])));
       if (reach > DUTY_LIMIT) $fatal(1, "lo0 at %s reaches a duty error of %g over the codes, beyond the model's %g", los[l], reach, DUTY_LIMIT);
       reach = $abs(term({"duty_lo45_", los[l]}));
-      for (int b = 0; b < 4; b++) reach += $abs(term($sformatf("weight_q_b%0d_%s", b, los[l])));
+      if (trimmed) for (int b = 0; b < 4; b++) reach += $abs(term($sformatf("weight_q_b%0d_%s", b, los[l])));
       if (reach > DUTY_LIMIT) $fatal(1, "lo45 at %s reaches a duty error of %g over the codes, beyond the model's %g", los[l], reach, DUTY_LIMIT);
       if ($abs(term({"duty_lo90_", los[l]})) > DUTY_LIMIT || $abs(term({"duty_lo135_", los[l]})) > DUTY_LIMIT)
         $fatal(1, "duty error of lo90 or lo135 at %s beyond the model's %g", los[l], DUTY_LIMIT);
@@ -153,7 +157,7 @@ module mixer_model_tb;
   endtask
 
   // the terms of one LO frequency onto the model, and the step
-  task automatic select_lo(input string lo, input real frequency);
+  task automatic select_lo(input string lo, input real frequency, input bit trimmed);
     f_lo = frequency;
     dt = 1.0 / (steps_per_period * frequency);
     gain_db = term("gain_db");
@@ -164,14 +168,19 @@ module mixer_model_tb;
     duty_lo45 = term({"duty_lo45_", lo});
     duty_lo90 = term({"duty_lo90_", lo});
     duty_lo135 = term({"duty_lo135_", lo});
-    weight_i_b0 = term({"weight_i_b0_", lo});
-    weight_i_b1 = term({"weight_i_b1_", lo});
-    weight_i_b2 = term({"weight_i_b2_", lo});
-    weight_i_b3 = term({"weight_i_b3_", lo});
-    weight_q_b0 = term({"weight_q_b0_", lo});
-    weight_q_b1 = term({"weight_q_b1_", lo});
-    weight_q_b2 = term({"weight_q_b2_", lo});
-    weight_q_b3 = term({"weight_q_b3_", lo});
+    if (trimmed) begin
+      weight_i_b0 = term({"weight_i_b0_", lo});
+      weight_i_b1 = term({"weight_i_b1_", lo});
+      weight_i_b2 = term({"weight_i_b2_", lo});
+      weight_i_b3 = term({"weight_i_b3_", lo});
+      weight_q_b0 = term({"weight_q_b0_", lo});
+      weight_q_b1 = term({"weight_q_b1_", lo});
+      weight_q_b2 = term({"weight_q_b2_", lo});
+      weight_q_b3 = term({"weight_q_b3_", lo});
+    end else begin
+      weight_i_b0 = 0.0; weight_i_b1 = 0.0; weight_i_b2 = 0.0; weight_i_b3 = 0.0;
+      weight_q_b0 = 0.0; weight_q_b1 = 0.0; weight_q_b2 = 0.0; weight_q_b3 = 0.0;
+    end
   endtask
 
   // step index in the current measure; the model's step n is centred on t = n dt, and its
@@ -280,16 +289,27 @@ module mixer_model_tb;
 
   task automatic two_tone(input real p_in_dbm);
     real a, fund_i, im3_i, unused;
-    select_lo("1g", F_LO_TWO_TONE);
+    select_lo("1g", F_LO_TWO_TONE, 0);
     trim_i = 4'd8;
     trim_q = 4'd8;
     a = peak_volts(p_in_dbm);
     run_window(a, F_TONE_1, a, F_TONE_2, WINDOW_TWO_TONE,
                F_TONE_1 - 2.0 * F_LO_TWO_TONE, 2.0 * F_TONE_1 - F_TONE_2 - 2.0 * F_LO_TWO_TONE,
                fund_i, im3_i, unused);
-    $display("gain_2g_db = %.4f", db20(fund_i / a));
+    $display("two_tone_gain_db = %.4f", db20(fund_i / a));
     // input-referred: IIP3 = P_in + (20 log|fund| - 20 log|im3|) / 2
     $display("iip3_dbm = %.4f", p_in_dbm + (db20(fund_i) - db20(im3_i)) / 2.0);
+  endtask
+
+  task automatic gain(input real p_in_dbm);
+    real a, wanted_i, wanted_q, unused;
+    select_lo("1g", F_LO_TWO_TONE, 0);
+    trim_i = 4'd8;
+    trim_q = 4'd8;
+    a = peak_volts(p_in_dbm);
+    run_window(a, F_GAIN, 0.0, 0.0, WINDOW_GAIN, F_GAIN - 2.0 * F_LO_TWO_TONE, F_GAIN - 2.0 * F_LO_TWO_TONE,
+               wanted_i, unused, wanted_q);
+    $display("gain_2g_db = %.4f", db20(smaller(wanted_i, wanted_q) / a));
   endtask
 
   real lor_worst[2][16];
@@ -303,7 +323,7 @@ module mixer_model_tb;
     frequencies = '{500e6, 1e9};
     a = peak_volts(P_LOR_DBM);
     foreach (los[l]) begin
-      select_lo(los[l], frequencies[l]);
+      select_lo(los[l], frequencies[l], 1);
       for (int code = 0; code < 16; code++) begin
         trim_i = code;
         trim_q = code;
@@ -339,12 +359,13 @@ module mixer_model_tb;
     if (!$value$plusargs("pin_dbm=%f", p_in_dbm)) p_in_dbm = -30.0;
     if (!$value$plusargs("steps=%d", steps_per_period)) steps_per_period = 256;
     if (steps_per_period < 64) $fatal(1, "+steps=%0d: at least 64 steps per LO period", steps_per_period);
-    if (run != "all" && run != "two_tone" && run != "lor")
-      $fatal(1, "unknown run %s: two_tone, lor or all", run);
+    if (run != "all" && run != "two_tone" && run != "gain" && run != "lor")
+      $fatal(1, "unknown run %s: two_tone, gain, lor or all", run);
     name_terms;
     read_terms(path);
-    check_terms;
+    check_terms(run == "all" || run == "lor");
     if (run == "all" || run == "two_tone") two_tone(p_in_dbm);
+    if (run == "all" || run == "gain") gain(p_in_dbm);
     if (run == "all" || run == "lor") lor;
     $finish(0);
   end

@@ -1,6 +1,6 @@
 """Runs the macro model's Icarus bench: a terms file in, the printed figures out.
 
-python3 scripts/model.py TERMS FOLDER [--run two_tone|lor|all] [--pin-dbm P] [--steps N]
+python3 scripts/model.py TERMS FOLDER [--run two_tone|gain|lor|all] [--pin-dbm P] [--steps N]
 compiles model/*.sv into FOLDER (again only when a source is newer) and prints the figures.
 """
 
@@ -20,7 +20,7 @@ LO_NAMES = ("500m", "1g")
 CHANNELS = ("i", "q")
 CODES = range(16)
 BUFFERS = ("lo0", "lo45", "lo90", "lo135")
-RUNS = ("two_tone", "lor", "all")
+RUNS = ("two_tone", "gain", "lor", "all")
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 # Icarus's own words for a run that went wrong
@@ -88,7 +88,9 @@ def build(folder):
 def expected_figures(run):
     names = []
     if run in ("two_tone", "all"):
-        names += ["gain_2g_db", "iip3_dbm"]
+        names += ["two_tone_gain_db", "iip3_dbm"]
+    if run in ("gain", "all"):
+        names += ["gain_2g_db"]
     if run in ("lor", "all"):
         names += [f"lor_{lo}_{channel}_{code}_db" for lo in LO_NAMES for code in CODES for channel in CHANNELS]
         names += ["opt_i", "opt_q"]
@@ -145,7 +147,7 @@ def main(argv=None):
     parser.add_argument("terms", help="terms file, lines \"name = value\"")
     parser.add_argument("folder", help="build folder for the compiled bench")
     parser.add_argument("--run", default="all", choices=RUNS)
-    parser.add_argument("--pin-dbm", type=float, help="level of each two-tone tone, dBm (bench default -30)")
+    parser.add_argument("--pin-dbm", type=float, help="level of each tone of the two-tone and gain runs, dBm (bench default -30)")
     parser.add_argument("--steps", type=int, help="model steps per LO period (bench default 256)")
     options = parser.parse_args(argv)
     figures = run_model(options.folder, options.terms, options.run, options.pin_dbm, options.steps)

@@ -12,8 +12,9 @@ from baseband import CHANNELS, differential, if_window, run_folder
 ROOT = Path(__file__).resolve().parent.parent
 
 # conversion gain at two rf frequencies below 2 ghz fixes the model's gain and rf pole;
-# 2 ghz itself is left for the comparison
+# 2 ghz itself is left for the comparison, with one tone at the same level
 GAIN_POINTS = {"1g": (1.0e9, 505e6), "1g5": (1.5e9, 745e6)}
+COMPARISON = (2.0e9, 995e6)
 GAIN_IF = 10e6
 TWO_TONE = (2.005e9, 2.010e9)
 TWO_TONE_LO = 995e6
@@ -21,17 +22,13 @@ TWO_TONE_DBM = -20
 SINGLE_DBM = -30
 SETTLE = 50e-9
 LENGTH = 200e-9
+# the model's intercept, read as on the transistors, must land within this of theirs
+IIP3_TOLERANCE = 0.1
 
-# trim terms at the production trim conditions
-TRIM_TEMPERATURE = 27
-TRIM_SUPPLY = 1.8
-LO_FREQUENCIES = {"500m": 500e6, "1g": 1e9}
-LO_SETTLE = 60e-9
-LO_LENGTH = 40e-9
-MID_CODE = 8
-ONE_HOT = (0, 1, 2, 4, 8)
+# the model runs at code 8 only, where its trim weights multiply zero, so this bench takes none;
+# its duty errors are read at the comparison's lo of 995 mhz and stand for the 1g terms
 BUFFERS = ("lo0", "lo45", "lo90", "lo135")
-TRIMMED = {"i": "xbuf0", "q": "xbuf45"}
+DUTY_LABEL = "1g"
 
 
 def amplitude(dbm):
@@ -39,54 +36,30 @@ def amplitude(dbm):
     return math.sqrt(2 * 100 * 1e-3 * 10 ** (dbm / 10))
 
 
-def code_lines(code_i, code_q):
-    lines = []
-    for prefix, code in (("ti", code_i), ("tq", code_q)):
-        lines += [f"alterparam {prefix}{bit}={(code >> bit) & 1}" for bit in range(4)]
-    return lines
-
-
-def one_hot_lines(set_code):
-    # the dac's weights: the trimmed stage's offset at each one-hot code, at the trim conditions;
-    # set_code gives the deck's own lines that put a code on both channels
-    lines = []
-    for code in ONE_HOT:
-        lines += set_code(code) + [f"alterparam vdd={TRIM_SUPPLY}", "reset", f"option temp={TRIM_TEMPERATURE}", "op"]
-        lines += [f"let stage2_{channel} = v(xdut.{buffer}.stage2_p) - v(xdut.{buffer}.stage2_n)"
-                  for channel, buffer in TRIMMED.items()]
-        lines += [f"print stage2_i stage2_q > one_hot_{code}.txt"]
-    return lines
+def tone_lines(lo, tones, record, saved):
+    lines = [f"alterparam flo={lo:.9g}"]
+    for index, (frequency, dbm) in enumerate(tones, 1):
+        lines += [f"alterparam frf{index}={frequency:.9g}", f"alterparam arf{index}={amplitude(dbm):.9g}"]
+    lines += [f"alterparam arf{index}=0" for index in range(len(tones) + 1, 3)]
+    return lines + ["reset", f"tran 10p {(SETTLE + LENGTH) * 1e9:.0f}n 0 10p", f"wrdata {record} {saved}"]
 
 
 def deck(folder):
     saved = "v(rf_p) v(rf_n) v(bb_i_p) v(bb_i_n) v(bb_q_p) v(bb_q_n)"
+    buffers = " ".join(f"v(xdut.{buffer}_{side})" for buffer in BUFFERS for side in "pn")
     lines = ["* model terms", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {ROOT}/cells/mixer_top.spice", f".include {ROOT}/benches/model_body.sp",
              ".option num_threads=1", "* duty-cycle errors of a few 0.01% and a third-order product 40 dB down",
              ".option reltol=1e-4", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
 
-    # gain, rf pole and third-order term at the corner's own temperature and supply
+    # every term at the corner's own temperature and supply
     lines += ["ac dec 20 1meg 2g", "let z_i = mag(v(bb_i_p) - v(bb_i_n))", "let z_q = mag(v(bb_q_p) - v(bb_q_n))",
               "wrdata output_impedance.txt z_i z_q"]
     for label, (rf, lo) in GAIN_POINTS.items():
-        lines += [f"alterparam flo={lo:.9g}", f"alterparam frf1={rf:.9g}", f"alterparam arf1={amplitude(SINGLE_DBM):.9g}",
-                  "alterparam arf2=0", "reset", f"tran 10p {(SETTLE + LENGTH) * 1e9:.0f}n 0 10p",
-                  f"wrdata gain_{label}.txt {saved}"]
-    lines += [f"alterparam flo={TWO_TONE_LO:.9g}", f"alterparam frf1={TWO_TONE[0]:.9g}",
-              f"alterparam frf2={TWO_TONE[1]:.9g}", f"alterparam arf1={amplitude(TWO_TONE_DBM):.9g}",
-              f"alterparam arf2={amplitude(TWO_TONE_DBM):.9g}", "reset", f"tran 10p {(SETTLE + LENGTH) * 1e9:.0f}n 0 10p",
-              f"wrdata two_tone.txt {saved}"]
-
-    # trim terms at 27 c and 1.8 v: the dac's weight per bit, then the duty-cycle errors at the mid code
-    lines += ["alterparam arf1=0", "alterparam arf2=0"]
-    lines += one_hot_lines(lambda code: code_lines(code, code))
-    lo_saved = " ".join(f"v(xdut.{buffer}_{side})" for buffer in BUFFERS for side in "pn")
-    lo_saved += " " + " ".join(f"v(xdut.{buffer}.stage2_{side})" for buffer in TRIMMED.values() for side in "pn")
-    for label, lo in LO_FREQUENCIES.items():
-        lines += code_lines(MID_CODE, MID_CODE) + [f"alterparam flo={lo:.9g}", f"alterparam vdd={TRIM_SUPPLY}", "reset",
-                                                   f"option temp={TRIM_TEMPERATURE}",
-                                                   f"tran 10p {(LO_SETTLE + LO_LENGTH) * 1e9:.0f}n 0 10p",
-                                                   f"wrdata lo_{label}.txt {lo_saved}"]
+        lines += tone_lines(lo, [(rf, SINGLE_DBM)], f"gain_{label}.txt", saved)
+    rf, lo = COMPARISON
+    lines += tone_lines(lo, [(rf, SINGLE_DBM)], "gain_2g.txt", f"{saved} {buffers}")
+    lines += tone_lines(TWO_TONE_LO, [(TWO_TONE[0], TWO_TONE_DBM), (TWO_TONE[1], TWO_TONE_DBM)], "two_tone.txt", saved)
     lines += [".endc", ".end"]
     path = folder / "model_terms.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -104,11 +77,15 @@ def rf_response(folder):
     # the worse channel's conversion gain at each point, linear
     gains = {}
     for label, (rf, lo) in GAIN_POINTS.items():
-        waves = measure.read_waveforms(folder / f"gain_{label}.txt")
-        intermediate = abs(rf - 2 * lo)
-        start, stop = if_window(SETTLE, (lo, intermediate, rf), LENGTH)
-        gains[rf] = min(gain(waves, channel, rf, intermediate, start, stop)[0] for channel in CHANNELS)
+        gains[rf] = single_tone(folder / f"gain_{label}.txt", rf, lo)
     return gains
+
+
+def single_tone(path, rf, lo):
+    waves = measure.read_waveforms(path)
+    intermediate = abs(rf - 2 * lo)
+    start, stop = if_window(SETTLE, (lo, intermediate, rf), LENGTH)
+    return min(gain(waves, channel, rf, intermediate, start, stop)[0] for channel in CHANNELS)
 
 
 def fit_pole(gains):
@@ -129,16 +106,18 @@ def response(frequency, pole):
 
 
 def output_pole(folder):
+    # the lower of the two channels' 3 db frequencies of the output impedance
     waves = measure.read_waveforms(folder / "output_impedance.txt")
     frequency = measure.series(waves, "frequency")
     poles = []
     for channel in CHANNELS:
         impedance = measure.series(waves, f"z_{channel}")
-        below = np.nonzero(impedance < impedance[0] / math.sqrt(2))[0]
+        target = impedance[0] / math.sqrt(2)
+        below = np.nonzero(impedance < target)[0]
         if not len(below):
             raise SystemExit("the output impedance does not fall by 3 dB below 2 GHz")
         k = below[0]
-        poles.append(float(np.interp(impedance[0] / math.sqrt(2), impedance[k:k - 2:-1], frequency[k:k - 2:-1])))
+        poles.append(float(np.interp(target, [impedance[k], impedance[k - 1]], [frequency[k], frequency[k - 1]])))
     return min(poles)
 
 
@@ -159,42 +138,30 @@ def two_tone(folder):
     return figures
 
 
+def small_signal_vip3(read_dbm, tone_dbm, rf_pole, if_pole):
+    """The model's vip3 whose two-tone read at tone_dbm gives read_dbm, as the transistors' did.
+
+    The model's cubic y = a1 (v - (4/3) v^3 / vip3^2) after its rf pole takes tones of amplitude
+    h1 a and h2 a to a fundamental a1 h1 a (1 - (h1^2 + 2 h2^2) a^2 / vip3^2) and a product
+    a1 h1^2 h2 a^3 / vip3^2; the output pole weighs the two at their own ifs by r. The read intercept
+    A^2 = a^2 r |fundamental / product| then gives vip3^2 = h1 h2 A^2 / r + (h1^2 + 2 h2^2) a^2.
+    """
+    first, second = TWO_TONE
+    wanted, third = abs(first - 2 * TWO_TONE_LO), abs(2 * first - second - 2 * TWO_TONE_LO)
+    h1, h2 = response(first, rf_pole), response(second, rf_pole)
+    ratio = response(wanted, if_pole) / response(third, if_pole)
+    read, tone = amplitude(read_dbm), amplitude(tone_dbm)
+    return math.sqrt(h1 * h2 * read ** 2 / ratio + (h1 ** 2 + 2 * h2 ** 2) * tone ** 2)
+
+
 def duty_terms(folder):
-    terms = {}
-    for label, lo in LO_FREQUENCIES.items():
-        waves = measure.read_waveforms(folder / f"lo_{label}.txt")
-        time = measure.series(waves, "time")
-        count = round(LO_LENGTH * lo)
-        for buffer in BUFFERS:
-            terms[f"duty_{buffer}_{label}"] = measure.duty_error(
-                time, differential(waves, f"xdut.{buffer}_p", f"xdut.{buffer}_n"), LO_SETTLE, 1 / lo, count)
-        for channel, instance in TRIMMED.items():
-            stage2 = differential(waves, f"xdut.{instance}.stage2_p", f"xdut.{instance}.stage2_n")
-            terms[f"slope_{channel}_{label}"] = crossing_slope(time, stage2, LO_SETTLE, LO_SETTLE + LO_LENGTH)
-    return terms
-
-
-def crossing_slope(time, values, start, stop):
-    # mean magnitude of the slope where the waveform crosses zero
-    inside = (time >= start) & (time <= stop)
-    t, v = time[inside], values[inside]
-    # a sample exactly at zero belongs to the side it leaves
-    edges = np.nonzero(((v[:-1] <= 0) & (v[1:] > 0)) | ((v[:-1] >= 0) & (v[1:] < 0)))[0]
-    if len(edges) < 4:
-        raise SystemExit("too few crossings at the trimmed stage to read its slope")
-    return float(np.mean(np.abs((v[edges + 1] - v[edges]) / (t[edges + 1] - t[edges]))))
-
-
-def weights(folder, slopes):
-    # an offset dv at a node crossing with slope s moves each edge by dv / s and the duty by 2 dv f / s
-    levels = {code: measure.read_values(folder / f"one_hot_{code}.txt") for code in ONE_HOT}
-    terms = {}
-    for channel in CHANNELS:
-        for bit in range(4):
-            shift = levels[1 << bit][f"stage2_{channel}"] - levels[0][f"stage2_{channel}"]
-            for label, lo in LO_FREQUENCIES.items():
-                terms[f"weight_{channel}_b{bit}_{label}"] = 2 * shift * lo / slopes[f"slope_{channel}_{label}"]
-    return terms
+    # each buffer's duty error over the comparison's window
+    waves = measure.read_waveforms(folder / "gain_2g.txt")
+    time = measure.series(waves, "time")
+    lo = COMPARISON[1]
+    count = round(LENGTH * lo)
+    return {f"duty_{buffer}_{DUTY_LABEL}": measure.duty_error(
+        time, differential(waves, f"xdut.{buffer}_p", f"xdut.{buffer}_n"), SETTLE, 1 / lo, count) for buffer in BUFFERS}
 
 
 def main():
@@ -208,29 +175,36 @@ def main():
     # both gain points are at an if of 10 mhz, so the model's low-if gain is read back through its if pole
     low_frequency, rf_pole = fit_pole(rf_response(folder))
     low_frequency /= response(GAIN_IF, if_pole)
+    rf_pole = min(rf_pole, 1e12)
+    transistor_gain = single_tone(folder / "gain_2g.txt", *COMPARISON)
     tones = two_tone(folder)
-    transistor_gain = min(figure[0] for figure in tones.values())
     transistor_iip3 = min(figure[1] for figure in tones.values())
-    centre = sum(TWO_TONE) / 2
-    # the model's cubic follows its rf pole, so its intercept is referred through the pole
-    vip3 = amplitude(transistor_iip3) * response(centre, rf_pole)
+    vip3 = small_signal_vip3(transistor_iip3, TWO_TONE_DBM, rf_pole, if_pole)
 
-    duties = duty_terms(folder)
-    terms = {"gain_db": measure.db(low_frequency), "rf_pole_hz": min(rf_pole, 1e12), "if_pole_hz": if_pole, "vip3_v": vip3}
-    terms |= {name: value for name, value in duties.items() if name.startswith("duty_")}
-    terms |= weights(folder, duties)
+    terms = {"gain_db": measure.db(low_frequency), "rf_pole_hz": rf_pole, "if_pole_hz": if_pole, "vip3_v": vip3}
+    terms |= duty_terms(folder)
     terms_path = folder / "model_terms.txt"
     model.write_terms(terms_path, terms)
-    figures = model.run_model(folder / "model_build", terms_path, "two_tone", pin_dbm=TWO_TONE_DBM)
+    build = folder / "model_build"
+    intercept = model.run_model(build, terms_path, "two_tone", pin_dbm=TWO_TONE_DBM)
+    single = model.run_model(build, terms_path, "gain", pin_dbm=SINGLE_DBM)
 
     measure.print_figure("transistor_gain_2g_db", measure.db(transistor_gain))
+    measure.print_figure("transistor_two_tone_gain_db", measure.db(min(figure[0] for figure in tones.values())))
     measure.print_figure("transistor_iip3_dbm", transistor_iip3)
     measure.print_figure("gain_lf_db", terms["gain_db"])
-    measure.print_figure("rf_pole_ghz", terms["rf_pole_hz"] / 1e9)
+    measure.print_figure("rf_pole_ghz", rf_pole / 1e9)
     measure.print_figure("if_pole_mhz", if_pole / 1e6)
-    measure.print_figure("model_gain_2g_db", figures["gain_2g_db"])
-    measure.print_figure("iip3_dbm", figures["iip3_dbm"])
-    measure.print_figure("gain_error_db", abs(figures["gain_2g_db"] - measure.db(transistor_gain)))
+    measure.print_figure("vip3_mv", 1e3 * vip3)
+    measure.print_figure("model_gain_2g_db", single["gain_2g_db"])
+    measure.print_figure("model_two_tone_gain_db", intercept["two_tone_gain_db"])
+    measure.print_figure("iip3_dbm", intercept["iip3_dbm"])
+    measure.print_figure("gain_error_db", abs(single["gain_2g_db"] - measure.db(transistor_gain)))
+    iip3_error = intercept["iip3_dbm"] - transistor_iip3
+    measure.print_figure("iip3_error_db", iip3_error)
+    if abs(iip3_error) > IIP3_TOLERANCE:
+        raise SystemExit(f"the model's intercept lies {iip3_error:+.3f} dB from the transistors', "
+                         f"beyond {IIP3_TOLERANCE} dB: its third-order term is not referred right")
 
 
 if __name__ == "__main__":

@@ -17,11 +17,11 @@ BEAT = 20e6
 INTERMEDIATE = 10e6
 SEARCH_INTERMEDIATE = 40e6
 BUFFERS = ("lo0", "lo45", "lo90", "lo135")
-# the lower buffers' trimmed stage, whose slope refers the trim dac's weight to a duty error
-TRIMMED = model_bench.TRIMMED
-ONE_HOT = model_bench.ONE_HOT
-SAVED = (["bb_i_p", "bb_i_n", "bb_q_p", "bb_q_n"] + [f"xdut.{buffer}_{side}" for buffer in BUFFERS for side in "pn"]
-         + [f"xdut.{instance}.stage2_{side}" for instance in TRIMMED.values() for side in "pn"])
+# the trimmed lower buffers, and the stage where the trim dac acts
+TRIMMED = {"i": "xbuf0", "q": "xbuf45"}
+LOWER = {"i": "lo0", "q": "lo45"}
+ONE_HOT = (0, 1, 2, 4, 8)
+SAVED = ["bb_i_p", "bb_i_n", "bb_q_p", "bb_q_n"] + [f"xdut.{buffer}_{side}" for buffer in BUFFERS for side in "pn"]
 
 # production trim conditions
 SEARCH_TEMPERATURE = 27
@@ -103,9 +103,38 @@ def draw_check_lines(name):
 
 
 def one_hot_lines():
-    # the model's dac weights, probed in this deck at the trim conditions
-    return model_bench.one_hot_lines(lambda code: [f"alterparam {parameter}={value}"
-                                                   for parameter, value in code_parameters([(code, code)]).items()])
+    # the dac's offset at the trimmed stage for each one-hot code, at the trim conditions
+    lines = []
+    for code in ONE_HOT:
+        lines += [f"alterparam {parameter}={value}" for parameter, value in code_parameters([(code, code)]).items()]
+        lines += [f"alterparam vdd={SEARCH_SUPPLY}", "reset", f"option temp={SEARCH_TEMPERATURE}", "op"]
+        lines += [f"let stage2_{channel} = v(xdut.{buffer}.stage2_p) - v(xdut.{buffer}.stage2_n)"
+                  for channel, buffer in TRIMMED.items()]
+        lines += [f"print stage2_i stage2_q > one_hot_{code}.txt"]
+    return lines
+
+
+def weights(folder, steps):
+    # the one-hot offsets give the bits' ratio at the trimmed stage, and the duty step at the buffer's
+    # output between the outer search codes gives the scale. The stage's own slope would overstate
+    # the step, since the limiting stages and the ac-coupled output pass only part of it.
+    levels = {code: measure.read_values(folder / f"one_hot_{code}.txt") for code in ONE_HOT}
+    low, high = SEARCH_CODES[0], SEARCH_CODES[-1]
+    moved = [((high >> bit) & 1) - ((low >> bit) & 1) for bit in range(4)]
+    terms = {}
+    for channel in CHANNELS:
+        name = f"stage2_{channel}"
+        for code, values in levels.items():
+            if name not in values:
+                raise SystemExit(f"one_hot_{code}.txt holds no {name}")
+        shifts = [levels[1 << bit][name] - levels[0][name] for bit in range(4)]
+        between = sum(count * shift for count, shift in zip(moved, shifts))
+        if between == 0:
+            raise SystemExit(f"codes {low} and {high} leave {name} where it was")
+        for label in LO_FREQUENCIES:
+            for bit in range(4):
+                terms[f"weight_{channel}_b{bit}_{label}"] = steps[label, channel] * shifts[bit] / between
+    return terms
 
 
 def run_deck(folder, name, transients, conditions=None, extra=()):
@@ -145,23 +174,23 @@ def search(folder):
         transients.append((f"search_{label}.txt", parameters, stop))
     draw, records = run_deck(folder, "search", transients, (SEARCH_TEMPERATURE, SEARCH_SUPPLY), one_hot_lines())
 
-    vectors, wanted, duties, slopes = {}, {}, {}, {}
+    vectors, wanted, duties, steps = {}, {}, {}, {}
     for (label, lo), waves in zip(LO_FREQUENCIES.items(), records):
         time = measure.series(waves, "time")
+        by_code = {}
         for code, (start, stop) in zip(SEARCH_CODES, search_windows()):
             for channel in CHANNELS:
                 output = differential(waves, f"bb_{channel}_p", f"bb_{channel}_n")
                 vectors[label, channel, code] = measure.phasor(time, output, BEAT, start, stop)
                 wanted[label, channel, code] = abs(measure.phasor(time, output, SEARCH_INTERMEDIATE, start, stop))
-            if code == MID_CODE:
-                duties[label] = duty_errors(waves, lo, start, stop)
-                for channel, instance in TRIMMED.items():
-                    stage2 = differential(waves, f"xdut.{instance}.stage2_p", f"xdut.{instance}.stage2_n")
-                    slopes[f"slope_{channel}_{label}"] = model_bench.crossing_slope(time, stage2, start, stop)
-    return draw, vectors, wanted, duties, slopes
+            by_code[code] = duty_errors(waves, lo, start, stop)
+        duties[label] = by_code[MID_CODE]
+        for channel, buffer in LOWER.items():
+            steps[label, channel] = by_code[SEARCH_CODES[-1]][buffer] - by_code[SEARCH_CODES[0]][buffer]
+    return draw, vectors, wanted, duties, steps
 
 
-def model_optimum(folder, wanted, duties, slopes):
+def model_optimum(folder, wanted, duties, steps):
     # the model's terms from this run at the trim conditions: duty errors at code 8 and the dac's weights;
     # the gain and rf pole from the wanted tone at both lo frequencies, which set how the two weigh
     rf = {label: 2 * lo + SEARCH_INTERMEDIATE for label, lo in LO_FREQUENCIES.items()}
@@ -171,7 +200,7 @@ def model_optimum(folder, wanted, duties, slopes):
              # neither the output pole nor the third-order term moves the optimum at -30 dBm
              "if_pole_hz": 1e12, "vip3_v": 10.0}
     terms |= {f"duty_{buffer}_{label}": duties[label][buffer] for label in LO_FREQUENCIES for buffer in BUFFERS}
-    terms |= model_bench.weights(folder, slopes)
+    terms |= weights(folder, steps)
     path = folder / "model_terms.txt"
     model.write_terms(path, terms)
     # 64 steps a period hold the model's rejection within 0.1 dB, far finer than one code
@@ -260,11 +289,11 @@ def main():
         if not os.environ.get(variable):
             raise SystemExit(f"{variable} is not set")
 
-    search_draw, vectors, wanted, duties, slopes = search(folder)
+    search_draw, vectors, wanted, duties, steps = search(folder)
     codes = {channel: choose_code(vectors, wanted, channel) for channel in CHANNELS}
     write_curves(folder / "search_lor.csv", {(label, channel, code): measure.db(wanted[label, channel, code] / abs(vector))
                                              for (label, channel, code), vector in vectors.items()})
-    optimum = model_optimum(folder, wanted, duties, slopes)
+    optimum = model_optimum(folder, wanted, duties, steps)
     for channel, code in codes.items():
         measure.print_figure(f"code_{channel}", code)
         measure.print_figure(f"model_code_{channel}", optimum[channel])
@@ -272,6 +301,8 @@ def main():
     for label in LO_FREQUENCIES:
         for buffer, duty in duties[label].items():
             measure.print_figure(f"duty_{buffer}_{label}_pct", 100 * duty)
+        for channel in CHANNELS:
+            measure.print_figure(f"duty_step_{channel}_{label}_pct", 100 * steps[label, channel])
 
     record_draw, records = record(folder, codes)
     check_draw(search_draw, record_draw)

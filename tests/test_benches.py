@@ -590,14 +590,94 @@ def test_choose_code(zeros, amplitudes, expected):
     assert trim.choose_code(vectors, wanted, "q") == 3
 
 
+def one_hot_files(folder, shifts_i, shifts_q):
+    for code in trim.ONE_HOT:
+        level = {channel: 0.3 + sum(shift for bit, shift in enumerate(shifts) if code >> bit & 1)
+                 for channel, shifts in (("i", shifts_i), ("q", shifts_q))}
+        write_values(folder / f"one_hot_{code}.txt", {"stage2_i": level["i"], "stage2_q": level["q"]})
+
+
+def output_steps(step_i, step_q):
+    return {(label, channel): step * scale for label, scale in (("500m", 1.0), ("1g", 1.3))
+            for channel, step in (("i", step_i), ("q", step_q))}
+
+
+@pytest.mark.parametrize("sign_i, sign_q, output_sign", [(1, 1, 1), (1, -1, 1), (-1, 1, -1)])
+def test_trim_weights_from_output_step(tmp_path, sign_i, sign_q, output_sign):
+    # bits not quite binary, unlike on I and Q; codes 4 to 12 move bit 3 alone
+    shifts_i = [sign_i * value for value in (1.1e-3, 2.0e-3, 4.2e-3, 7.9e-3)]
+    shifts_q = [sign_q * value for value in (0.9e-3, 2.1e-3, 3.8e-3, 8.3e-3)]
+    one_hot_files(tmp_path, shifts_i, shifts_q)
+    steps = output_steps(output_sign * 0.012, -output_sign * 0.009)
+    terms = trim.weights(tmp_path, steps)
+    assert len(terms) == 16
+    for (label, channel), step in steps.items():
+        shifts = shifts_i if channel == "i" else shifts_q
+        for bit in range(4):
+            # the output step shared out in the stage's ratio, of the sign the stage gives
+            expected = step * shifts[bit] / shifts[3]
+            assert terms[f"weight_{channel}_b{bit}_{label}"] == pytest.approx(expected, rel=1e-9)
+        assert terms[f"weight_{channel}_b3_{label}"] == pytest.approx(step, rel=1e-9)
+        # the output's sign, whatever the stage's
+        assert (terms[f"weight_{channel}_b2_{label}"] > 0) == (step > 0)
+
+
+def test_trim_weights_swapped_channels(tmp_path):
+    one_hot_files(tmp_path, (1e-3, 2e-3, 4e-3, 8e-3), (1e-3, 2e-3, 4e-3, 8e-3))
+    terms = trim.weights(tmp_path, output_steps(0.016, 0.008))
+    assert terms["weight_i_b0_500m"] == pytest.approx(0.002)
+    assert terms["weight_q_b0_500m"] == pytest.approx(0.001)
+    assert terms["weight_q_b3_1g"] == pytest.approx(0.008 * 1.3)
+
+
+def test_trim_weights_missing_one_hot(tmp_path):
+    one_hot_files(tmp_path, (1e-3, 2e-3, 4e-3, 8e-3), (1e-3, 2e-3, 4e-3, 8e-3))
+    (tmp_path / "one_hot_4.txt").unlink()
+    with pytest.raises(ValueError, match="one_hot_4"):
+        trim.weights(tmp_path, output_steps(0.01, 0.01))
+
+
+def test_trim_weights_garbled_one_hot(tmp_path):
+    one_hot_files(tmp_path, (1e-3, 2e-3, 4e-3, 8e-3), (1e-3, 2e-3, 4e-3, 8e-3))
+    (tmp_path / "one_hot_8.txt").write_text("stage2_i = 1.2e-3\n")
+    with pytest.raises(SystemExit, match="no stage2_q"):
+        trim.weights(tmp_path, output_steps(0.01, 0.01))
+    (tmp_path / "one_hot_8.txt").write_text("stage2_i 1.2e-3\nstage2_q = 1.1e-3\n")
+    with pytest.raises(ValueError, match="not a 'name = number' line"):
+        trim.weights(tmp_path, output_steps(0.01, 0.01))
+
+
+def test_trim_weights_dead_top_bit(tmp_path):
+    one_hot_files(tmp_path, (1e-3, 2e-3, 4e-3, 0.0), (1e-3, 2e-3, 4e-3, 8e-3))
+    with pytest.raises(SystemExit, match="leave stage2_i where it was"):
+        trim.weights(tmp_path, output_steps(0.01, 0.01))
+
+
+def test_search_output_steps(tmp_path, monkeypatch):
+    # the duty step between the outer codes, per channel and lo, from the buffer outputs
+    wanted = {label: {"i": 0.05, "q": 0.05} for label in trim.LO_FREQUENCIES}
+    macro = Macro(macro_lines(6.0, 10.0, 0.05, 0.2), wanted, zeros={"i": 6.0, "q": 10.0})
+    monkeypatch.setattr(trim, "run_deck", macro.run_deck)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.sp"))
+    _, _, _, duties, steps = trim.search(tmp_path)
+    for label in trim.LO_FREQUENCIES:
+        for channel in baseband.CHANNELS:
+            assert steps[label, channel] == pytest.approx(8 * DUTY_STEP, rel=1e-3)
+        assert duties[label]["lo0"] == pytest.approx(2 * DUTY_STEP, abs=1e-6)
+        assert duties[label]["lo45"] == pytest.approx(-2 * DUTY_STEP, abs=1e-6)
+
+
 # a synthetic macro: the lo tone's dc shift is a straight line in the code, as a vector
 # whose real part shows with the tone at 0 degrees and imaginary part at 90 degrees.
-# the outputs follow the code and tone schedule 2 ns late.
-# the trimmed stage swings STAGE2 volts peak; each trim unit shifts it by UNIT volts, so a code
-# moves the lower buffer's duty by UNIT / (pi STAGE2), and the lower duty error at code 8 puts the
-# model's optimum at the line's zero; the upper level keeps a small error of its own
+# the outputs and the buffers follow the code and tone schedule 2 ns late.
+# each trim unit shifts the trimmed stage by UNIT volts, and moves the lower buffer's output duty
+# by DUTY_STEP, so the lower duty error crosses zero at the line's zero; a stage swinging STAGE2
+# volts peak would have its slope give UNIT / (pi STAGE2), 0.78 of which reaches the output, as
+# in the macro. The upper level keeps a small error of its own.
 STAGE2 = 0.2
 UNIT = 1e-3
+DUTY_STEP = 0.78 * UNIT / (math.pi * STAGE2)
 
 
 class Macro:
@@ -606,20 +686,23 @@ class Macro:
         self.zeros = zeros or {"i": 8.0, "q": 8.0}
         self.calls = []
 
-    def duties(self):
-        step = UNIT / (math.pi * STAGE2)
-        return {"lo0": -(self.zeros["i"] - 8) * step, "lo45": -(self.zeros["q"] - 8) * step,
+    def duties(self, code_i=8, code_q=8):
+        return {"lo0": (code_i - self.zeros["i"]) * DUTY_STEP, "lo45": (code_q - self.zeros["q"]) * DUTY_STEP,
                 "lo90": 1e-3, "lo135": -1e-3}
 
     def shift(self, label, channel, code):
         intercept, slope = self.lines[label][channel]
         return intercept + slope * code
 
+    def codes(self, time, channel, parameters):
+        late = time - 2e-9
+        codes = [self.code(parameters, channel, segment) for segment in range(3)]
+        return np.where(late < parameters["step_1"], codes[0], np.where(late < parameters["step_2"], codes[1], codes[2]))
+
     def output(self, time, label, channel, parameters):
         lo = parameters["flo"]
         late = time - 2e-9
-        codes = [self.code(parameters, channel, segment) for segment in range(3)]
-        code = np.where(late < parameters["step_1"], codes[0], np.where(late < parameters["step_2"], codes[1], codes[2]))
+        code = self.codes(time, channel, parameters)
         shifts = np.array([self.shift(label, channel, value) for value in code])
         output = 4e-3 + self.drift * time + tone(time, 1e-3, 2 * lo, 30)
         wanted = self.wanted[label][channel]
@@ -651,10 +734,8 @@ class Macro:
         for record_name, parameters, stop in transients:
             label = {500e6: "500m", 1e9: "1g"}[parameters["flo"]]
             time = grid(stop, 25e-12)
-            nodes = buffer_nodes(time, parameters["flo"], (0, 45, 90, 135), self.duties())
-            for instance, lag in zip(trim.TRIMMED.values(), (0, 45)):
-                nodes[f"xdut.{instance}.stage2_p"], nodes[f"xdut.{instance}.stage2_n"] = split(
-                    1.2, tone(time, STAGE2, parameters["flo"], -lag))
+            duties = self.duties(self.codes(time, "i", parameters), self.codes(time, "q", parameters))
+            nodes = buffer_nodes(time, parameters["flo"], (0, 45, 90, 135), duties)
             for channel in baseband.CHANNELS:
                 nodes[f"bb_{channel}_p"], nodes[f"bb_{channel}_n"] = split(
                     1.43, self.output(time, label, channel, parameters))
@@ -675,6 +756,9 @@ def macro_lines(zero_i, zero_q, miss_i, miss_q):
     (6.0, 10.0, 0.05, 0.2, 0.05, 0.04),
     (10.0, 6.0, 0.2, 0.05, 0.04, 0.05),
     (8.0, 8.0, 0.1, 0.3, 0.05, 0.05),
+    # five codes out, where weights 1 / 0.78 too large would stop the model's optimum a code short
+    (3.0, 13.0, 0.05, 0.2, 0.05, 0.04),
+    (13.0, 3.0, 0.2, 0.05, 0.04, 0.05),
 ])
 def test_trim_main(tmp_path, monkeypatch, capsys, zero_i, zero_q, miss_i, miss_q, wanted_i, wanted_q):
     wanted = {label: {"i": wanted_i, "q": wanted_q} for label in trim.LO_FREQUENCIES}

@@ -85,10 +85,32 @@ def lor_closed_db(d_lower, d_upper):
     return 20 * math.log10(1 / (math.pi * math.hypot(d_lower, d_upper)))
 
 
-def test_gain_at_low_if(build, tmp_path):
-    figures = run(build, tmp_path, ideal_terms(gain_db=12.5), "two_tone")
+@pytest.mark.parametrize("run_name, figure", [("two_tone", "two_tone_gain_db"), ("gain", "gain_2g_db")])
+def test_gain_at_low_if(build, tmp_path, run_name, figure):
+    figures = run(build, tmp_path, ideal_terms(gain_db=12.5), run_name)
     # seen: 12.4983 dB, 0.0017 dB low from the step
-    assert figures["gain_2g_db"] == pytest.approx(12.5, abs=0.05)
+    assert figures[figure] == pytest.approx(12.5, abs=0.05)
+
+
+def test_gain_through_both_poles(build, tmp_path):
+    # one tone at 2 GHz to an IF of 10 MHz: 3 GHz and 20 MHz poles take 1.58 dB and 0.97 dB
+    terms = ideal_terms(gain_db=10.0, rf_pole_hz=3e9, if_pole_hz=20e6)
+    figures = run(build, tmp_path, terms, "gain")
+    expected = 10.0 - 10 * math.log10(1 + (2e9 / 3e9) ** 2) - 10 * math.log10(1 + (10e6 / 20e6) ** 2)
+    # seen: 0.002 dB low
+    assert figures["gain_2g_db"] == pytest.approx(expected, abs=0.03)
+
+
+def test_gain_takes_the_worse_channel(build, tmp_path):
+    # a duty error of 0.08 on one lower level lowers its channel's line at 2 f_lo
+    ideal = square_product_lines(0.0, 0.0, 0.0, 0.25)[1]
+    for channel, other in (("i", "q"), ("q", "i")):
+        lower = square_product_lines(0.08, 0.0, PHASES[LOWER[channel]], PHASES[UPPER[channel]])[1]
+        loss = 20 * math.log10(lower / ideal)
+        assert loss < -0.3
+        terms = ideal_terms(**{f"duty_{LOWER[channel]}_1g": 0.08, f"duty_{LOWER[other]}_1g": 0.0})
+        figures = run(build, tmp_path, terms, "gain")
+        assert figures["gain_2g_db"] == pytest.approx(10.0 + loss, abs=0.03)
 
 
 @pytest.mark.parametrize("iip3_dbm", [0.0, -8.0])
@@ -177,11 +199,27 @@ def test_missing_terms_file(build, tmp_path):
         model.run_model(build, tmp_path / "absent.txt", "two_tone")
 
 
-def test_missing_term(build, tmp_path):
+@pytest.mark.parametrize("name, runs", [
+    ("weight_q_b2_1g", ["lor", "all"]),
+    ("duty_lo45_500m", ["lor"]),
+    ("vip3_v", ["two_tone", "gain", "lor"]),
+    ("duty_lo90_1g", ["two_tone", "gain"]),
+    ("if_pole_hz", ["gain"]),
+])
+def test_missing_term(build, tmp_path, name, runs):
     terms = ideal_terms()
-    del terms["weight_q_b2_1g"]
-    with pytest.raises(SystemExit, match="lacks the term weight_q_b2_1g"):
-        run(build, tmp_path, terms, "two_tone")
+    del terms[name]
+    for run_name in runs:
+        with pytest.raises(SystemExit, match=f"lacks the term {name}"):
+            run(build, tmp_path, terms, run_name)
+
+
+def test_untrimmed_runs_need_no_weights(build, tmp_path):
+    # the two-tone and gain runs hold code 8, where the weights multiply zero
+    terms = {name: value for name, value in ideal_terms().items()
+             if not name.startswith("weight_") and not name.endswith("_500m")}
+    assert run(build, tmp_path, terms, "two_tone")["two_tone_gain_db"] == pytest.approx(10.0, abs=0.05)
+    assert run(build, tmp_path, terms, "gain")["gain_2g_db"] == pytest.approx(10.0, abs=0.05)
 
 
 @pytest.mark.parametrize("line, message", [
