@@ -64,6 +64,26 @@ def read_codes(out):
     return codes
 
 
+def read_approaches(out):
+    # the search's closest approach for each channel and lo, as the trim bench prints it
+    path = out / "spec" / "trim" / CORNER / "command.log"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SystemExit(f"{path}: cannot read ({error})")
+    approaches = {}
+    for channel in ("i", "q"):
+        for label in ("500m", "1g"):
+            found = re.findall(rf"^trim {channel} {label}: closest approach at code (\S+)$", text, re.MULTILINE)
+            if len(found) != 1:
+                raise SystemExit(f"{path}: the closest approach of {channel} at {label} is printed {len(found)} times")
+            try:
+                approaches[channel, label] = float(found[0])
+            except ValueError:
+                raise SystemExit(f"{path}: closest approach {found[0]!r} is not a number")
+    return approaches
+
+
 def judge(base, offset):
     steps = {name: offset[name] - base[name] for name in FIGURES}
     failures = []
@@ -115,6 +135,10 @@ def main():
 
     base = read_codes(runs["base"][1])
     print(f"offset trim test: base codes {base}")
+    for name, (_, out) in runs.items():
+        approaches = read_approaches(out)
+        print(f"offset trim test: {name} closest approaches " + ", ".join(
+            f"{channel} {label} {code:.2f}" for (channel, label), code in approaches.items()))
     misses = listed_misses()
     unlisted = []
     for patch in cases:

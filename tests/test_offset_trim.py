@@ -47,6 +47,26 @@ def test_garbled_code_fails(tmp_path, value):
         offset_trim.read_codes(write_log(tmp_path, log_text(BASE | {"code_i": value})))
 
 
+APPROACHES = ("trim i 500m: closest approach at code 8.03\ntrim q 500m: closest approach at code 7.61\n"
+              "trim i 1g: closest approach at code 8.42\ntrim q 1g: closest approach at code 7.94\n")
+
+
+def test_reads_approaches(tmp_path):
+    approaches = offset_trim.read_approaches(write_log(tmp_path, APPROACHES + "code_i = 8\n"))
+    assert approaches == {("i", "500m"): 8.03, ("i", "1g"): 8.42, ("q", "500m"): 7.61, ("q", "1g"): 7.94}
+
+
+def test_missing_approach_fails(tmp_path):
+    text = APPROACHES.replace("trim q 1g: closest approach at code 7.94\n", "")
+    with pytest.raises(SystemExit, match="q at 1g is printed 0 times"):
+        offset_trim.read_approaches(write_log(tmp_path, text))
+
+
+def test_garbled_approach_fails(tmp_path):
+    with pytest.raises(SystemExit, match="not a number"):
+        offset_trim.read_approaches(write_log(tmp_path, APPROACHES.replace("8.42", "8.4x")))
+
+
 def test_same_step_passes():
     steps, failures = offset_trim.judge(BASE, BASE | {"code_i": 5, "model_code_i": 5})
     assert steps["code_i"] == -3 and not failures
