@@ -314,3 +314,33 @@ def test_bench_fails_when_the_model_misses_the_intercept(tmp_path, monkeypatch, 
     monkeypatch.setattr(model_bench, "small_signal_vip3", lambda read, *rest: model_bench.amplitude(read))
     with pytest.raises(SystemExit, match="not referred right"):
         run_bench(tmp_path, monkeypatch, capsys)
+
+
+def transients(deck):
+    # the tone settings in force at each transient, and the record it writes
+    settings, found = {}, []
+    for line in deck.read_text().splitlines():
+        if line.startswith("alterparam "):
+            name, _, value = line.removeprefix("alterparam ").partition("=")
+            settings[name] = float(value)
+        elif line.startswith("wrdata ") and not line.startswith("wrdata output_impedance"):
+            found.append((line.split()[1], dict(settings)))
+    return found
+
+
+def test_deck_tones(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.sp"))
+    runs = dict(transients(model_bench.deck(tmp_path)))
+    single, two = model_bench.amplitude(-30), model_bench.amplitude(-20)
+    assert list(runs) == ["gain_1g.txt", "gain_1g5.txt", "gain_2g.txt", "two_tone.txt"]
+    for name, (rf, lo) in [("gain_1g.txt", (1.0e9, 505e6)), ("gain_1g5.txt", (1.5e9, 745e6)),
+                           ("gain_2g.txt", (2.0e9, 995e6))]:
+        assert runs[name]["flo"] == pytest.approx(lo) and runs[name]["frf1"] == pytest.approx(rf)
+        assert runs[name]["arf1"] == pytest.approx(single, rel=1e-6) and runs[name]["arf2"] == 0
+    tones = runs["two_tone.txt"]
+    assert (tones["frf1"], tones["frf2"], tones["flo"]) == pytest.approx((2.005e9, 2.010e9, 995e6))
+    assert tones["arf1"] == pytest.approx(two, rel=1e-6) and tones["arf2"] == pytest.approx(two, rel=1e-6)
+    # the buffers are saved where the duty errors are read
+    assert "v(xdut.lo135_n)" in next(line for line in (tmp_path / "model_terms.sp").read_text().splitlines()
+                                     if line.startswith("wrdata gain_2g.txt"))
