@@ -190,13 +190,13 @@ The signed-off macro was reviewed by simulation and by reading: a whole CI run f
    * - E2
      - high
      - The model's third-order term was compressed twice: the intercept read from one two-tone run at -20 dBm was used as the model's small-signal intercept, and the model was run at -20 dBm again. The planted model fault gave -9.4 dBm on the transistors at ff_hot and -10.7 dBm from the model.
-     - MODEL_E2_FIX
-     - MODEL_E2_COVER
+     - The read intercept A at tone amplitude a is referred to the model's small-signal intercept, vip3^2 = h1 h2 A^2 / r + (h1^2 + 2 h2^2) a^2 with the RF pole's responses h1 and h2 at the tones and the output pole's ratio r at the wanted and product frequencies (A^2 + 3 a^2 without poles). The bench fails if the model's intercept at the probe level lies more than 0.1 dB from the transistors'.
+     - The referral tests in tests/test_model_bench.py (inverted against a numerical cubic, and run end to end in Icarus). iip3_rf_2g at every corner. The planted fault tests/faults/long_target_unit.patch is caught at tt and ss_cold with the transistors below -10 dBm as well (-11.08 and -12.08 dBm, model -11.09 and -12.08 dBm) and not at ff_hot, where both read -9.37 dBm (doc/model_fault.rst).
    * - E3
      - medium
      - The trim weights were taken at stage two of the buffer and applied as duty-cycle steps at the quad gates, where a code moves the duty 19 to 27% less, so the model's optimum under-corrected.
-     - MODEL_E3_FIX
-     - MODEL_E3_COVER
+     - The trim bench takes the scale of the weights from each lower buffer's output duty step from code 4 to code 12 (bit 3 alone) in its search transient, and the ratio of the bits from the one-hot operating points of the trimmed stage.
+     - test_trim_weights_from_output_step and its neighbours in tests/test_benches.py, and test_trim_main with five-code offsets. trim_code_agreement at every corner with three samples. The offset trim test's new case offset_lo0_stage2_large (about seven codes of offset at stage two), which prints the base run's closest approaches; its cases' misses are listed in the pending list with what the runs show.
    * - E4
      - high
      - The drawn core was not symmetric: every LO n track was 14.2 um longer than its p track, each n bus lay beside a vss bus and each p bus beside the ring, and the second quad island was a shifted copy. The core's LO rejection floor with mismatch off was 54.2 dB at 1 GHz.
@@ -220,8 +220,8 @@ The signed-off macro was reviewed by simulation and by reading: a whole CI run f
    * - E8
      - medium
      - The model's gain agreement at RF 2 GHz was taken at -20 dBm, where the cubic fitted at the same point moves both sides alike, and the model bench's fits had no tests. A buffer with a tenth of its tail agreed within 0.34 dB.
-     - MODEL_E8_FIX
-     - MODEL_E8_COVER
+     - model_gain_agreement compares the model with a single-tone transient of the macro at RF 2.0 GHz and -30 dBm, where the cubic drops out, and every fit of the model bench has known-answer tests.
+     - tests/test_model_bench.py: the RF pole fit, the output pole, the two-tone reading, the referral and the whole bench on synthetic records, each with a factor-of-2 check, I worse than Q and the reverse, and missing or garbled records failing. model_gain_agreement at every corner.
    * - E9
      - high
      - The LO path, where the duty-cycle errors that set LO rejection arise, is a schematic with no wire loads on its internal nodes, and only the core is drawn, so the macro cannot be placed.

@@ -3,10 +3,100 @@ LO rejection over mismatch
 
 The upper switching level's share of the LO leakage cannot be trimmed, so the trimmed LO rejection is set by the matching of the upper-level buffers and quads. ``make mismatch`` runs the trim bench with 30 fixed-seed samples (seeds 1 to 30) at ss_cold, the corner with the lowest figures, and scripts/distribution.py summarises the samples before and after trim. Each sample searches its code at 27 C and 1.8 V on the ss process with high R and C and its own mismatch draw, and records at -40 C and 1.71 V.
 
-The run below is ``make mismatch`` on commit e815928 (extracted core with the shielded LO wiring; the other blocks as schematics), 30 of 30 samples finished, each in 7.0 to 11.3 minutes (from its deck to its log) with seven to nine runs side by side. The run's exit status is 1 only because the row trim_code_agreement has no figure until the model exists; every LO rejection row was met.
+The run below is ``make mismatch`` on commit 8f14ec7: the symmetric layout of the core (the layout of commit 7b4b789, whose bottom port tracks were later lengthened by 0.84 um to the cell's edge with the resolution figures unchanged within 0.01 dB), extracted, the other blocks as schematics, and the trim record at each corner's own supply and temperature. All 30 samples finished, in 53.8 minutes for the whole run with eight runs side by side and four to five other simulations sharing the machine. The run's exit status is 1, because two rows were missed over the 30 samples: lor_trimmed_1g_stretch at seed 2 (34.7 dB against the 35 dB stretch figure) and trim_code_agreement at seeds 4 and 12 (2 codes). That run still took the trim weights from the slope of the buffers' second stage; the weights at the buffer outputs that replaced them (commit 182587f and after) were not run over these 30 samples, so its code_step column is a record of the earlier weights only. Every LO rejection row with a binding limit was met.
 
 Distribution
 ------------
+
+Every figure is the worse of I and Q.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Lowest
+     - Mean
+     - Sigma
+     - Worst seeds
+     - Below 26 dB
+     - Below 35 dB
+   * - LO 500 MHz, code 8
+     - 33.1 dB
+     - 41.6 dB
+     - 3.74 dB
+     - 9 (33.1), 2 (37.8), 16 (37.9)
+     - none
+     - 9
+   * - LO 500 MHz, trimmed
+     - 36.5 dB
+     - 43.7 dB
+     - 4.42 dB
+     - 9 (36.5), 16 (37.5), 2 (38.2)
+     - none
+     - none
+   * - LO 1 GHz, code 8
+     - 31.6 dB
+     - 38.8 dB
+     - 4.14 dB
+     - 9 (31.6), 13 (32.7), 4 (33.9)
+     - none
+     - 2, 4, 6, 9, 13
+   * - LO 1 GHz, trimmed
+     - 34.7 dB
+     - 42.3 dB
+     - 4.92 dB
+     - 2 (34.7), 6 (35.7), 9 (35.9)
+     - none
+     - 2
+
+No sample falls below the 26 dB limit before or after trim. After trim, seed 2 lies 0.3 dB below the 35 dB stretch figure at 1 GHz. On the shielded layout the same seed gave 35.6 dB, recorded at 1.8 V and 27 C, and about 34.9 dB at its own 1.71 V and -40 C. The correction of the record to the corner's own supply and temperature therefore costs this seed about 0.7 dB, and the symmetric core moves it by about 0.2 dB. Its trim gains little because the upper level's residual dominates, which lies 90 degrees from the lower level's term and is out of the trim's reach. Over the samples the buffers' duty-cycle errors at code 8, read at the search's 27 C and 1.8 V, had sigmas of 0.14 to 0.21% on the lower level and 0.16 to 0.19% on the upper level.
+
+Samples
+-------
+
+The figures of each sample, labelled by reading each sample's command log (build/signoff/mixer.sim.trim/spec/trim/ss_cold_sample_N/command.log).
+
+.. csv-table::
+   :header: "Seed", "Codes I, Q", "500 MHz, code 8 (dB)", "500 MHz, trimmed (dB)", "1 GHz, code 8 (dB)", "1 GHz, trimmed (dB)", "code_step, earlier weights"
+
+   1, "8, 9", 42.7, 46.5, 45.3, 47.7, 1
+   2, "9, 8", 37.8, 38.2, 34.5, 34.7, 1
+   3, "7, 7", 51.0, 53.3, 42.9, 50.9, 1
+   4, "8, 12", 38.0, 48.7, 33.9, 43.7, 2
+   5, "10, 10", 38.7, 40.1, 40.2, 42.5, 1
+   6, "9, 10", 38.2, 38.6, 34.1, 35.7, 1
+   7, "9, 9", 40.8, 42.8, 38.5, 40.0, 0
+   8, "6, 7", 41.3, 41.7, 37.2, 43.7, 1
+   9, "4, 9", 33.1, 36.5, 31.6, 35.9, 1
+   10, "7, 9", 45.5, 46.8, 43.0, 47.3, 1
+   11, "8, 9", 42.1, 42.8, 37.4, 37.6, 0
+   12, "8, 11", 39.3, 42.0, 35.2, 38.3, 2
+   13, "9, 5", 37.9, 38.8, 32.7, 37.7, 0
+   14, "9, 7", 41.6, 44.8, 43.4, 53.5, 0
+   15, "9, 7", 42.5, 42.9, 39.2, 42.8, 1
+   16, "9, 9", 37.9, 37.5, 36.2, 36.9, 0
+   17, "8, 11", 42.0, 50.1, 35.4, 41.5, 1
+   18, "8, 8", 43.5, 43.5, 51.2, 51.2, 1
+   19, "9, 9", 43.2, 47.9, 39.5, 41.5, 0
+   20, "9, 8", 42.8, 42.7, 38.7, 38.8, 0
+   21, "8, 7", 44.4, 47.8, 42.8, 42.7, 0
+   22, "8, 8", 38.7, 38.7, 36.9, 36.9, 1
+   23, "8, 9", 44.2, 48.9, 43.6, 48.6, 0
+   24, "9, 7", 42.0, 43.0, 39.2, 43.3, 1
+   25, "7, 9", 42.7, 46.8, 40.2, 44.9, 0
+   26, "6, 6", 39.3, 40.8, 36.8, 41.7, 1
+   27, "8, 7", 39.9, 40.2, 37.5, 37.4, 0
+   28, "7, 9", 51.6, 52.7, 40.2, 44.6, 1
+   29, "10, 7", 41.1, 42.8, 39.7, 45.3, 1
+   30, "8, 6", 43.9, 43.8, 38.2, 41.8, 0
+
+Earlier runs
+------------
+
+The run of commit e815928 on the shielded layout of the core recorded each corner at 1.8 V and 27 C, because the draw check at the head of the record deck left them in force. Its distribution and samples follow, beside the run above. Its lowest trimmed figure was 35.6 dB at 1 GHz (seed 2).
+
+Distribution on the shielded layout
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 Every figure is the worse of I and Q.
 
@@ -53,8 +143,8 @@ No sample falls below the 26 dB limit before or after trim, and after trim none 
 
 Where the trim gains little (seeds 2, 16 and 22), the upper level's residual dominates: it lies 90 degrees from the lower level's term and is out of the trim's reach. The code is chosen for the worse of the two LO frequencies, so on a few seeds the other frequency loses a little (seed 3 at 500 MHz, 53.1 to 48.6 dB, while 1 GHz gains from 44.6 to 50.3 dB).
 
-Samples
--------
+Samples on the shielded layout
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The figures of each sample, labelled by reading each sample's command log (build/signoff/mixer.sim.trim/spec/trim/ss_cold_sample_N/command.log).
 
@@ -92,7 +182,4 @@ The figures of each sample, labelled by reading each sample's command log (build
    29, "10, 7", 41.3, 42.5, 39.6, 43.2
    30, "8, 6", 44.7, 44.5, 39.5, 41.4
 
-Earlier record
---------------
-
-On the first layout of the core (commit 4bf859d, LO wiring with unequal p and n sides, doc/failures/mixer_core_lo_asymmetry.rst), eight samples of the same run (seeds 9 to 16) finished before it was stopped; their lowest trimmed figure was 33.6 dB (seed 16, LO 1 GHz), and two of the eight (seeds 13 and 16) lay below 35 dB at 1 GHz after trim. The same seeds now give 36.3 dB and above.
+On the first layout of the core (commit 4bf859d, LO wiring with unequal p and n sides, doc/failures/mixer_core_lo_asymmetry.rst), eight samples of the same run (seeds 9 to 16) finished before it was stopped; their lowest trimmed figure was 33.6 dB (seed 16, LO 1 GHz), and two of the eight (seeds 13 and 16) lay below 35 dB at 1 GHz after trim. On the shielded layout the same seeds gave 36.3 dB and above.

@@ -39,16 +39,21 @@ The macro has no logic. The trim word is a static pin word, buffered by inverter
 
 ## Model
 
-model/mixer_model.sv is a real-number SystemVerilog model of the macro, run in Icarus Verilog (-g2012) by its bench model/mixer_model_tb.sv and by scripts/model.py. Each channel is a first-order RF pole, a transconductor y = a1 (v - (4/3) v^3 / vip3^2), commutation by the product of the lower and upper square waves with each buffer's duty-cycle error (the lower one moved by the trim word through its weight per bit, the trim decode written as logic), and a first-order output pole. Its terms come from the transistors at the same corner and seed, probed on the macro's own instances: the model bench (scripts/model_bench.py) fits the gain and RF pole to the conversion gain at RF 1.0 and 1.5 GHz, reads the output pole from the output impedance and the third-order term from a two-tone run at 2.005 and 2.010 GHz, and the model then predicts the gain at 2 GHz (model_gain_agreement) and prints its IIP3 (iip3_rf_2g). The trim bench probes the duty-cycle errors and the trim weights in its own search deck at 27 C and 1.8 V, runs the model at all sixteen codes and prints code_step against its own choice (trim_code_agreement).
+model/mixer_model.sv is a real-number SystemVerilog model of the macro, run in Icarus Verilog (-g2012) by its bench model/mixer_model_tb.sv and by scripts/model.py. Each channel is a first-order RF pole, a transconductor y = a1 (v - (4/3) v^3 / vip3^2), commutation by the product of the lower and upper square waves with each buffer's duty-cycle error (the lower one moved by the trim word through its weight per bit, the trim decode written as logic), and a first-order output pole. Its terms come from the transistors at the same corner and seed, probed on the macro's own instances.
 
-The offset trim test (`make offset-trim`, scripts/offset_trim.py, run by `make test` beside the sign-off) applies each deliberate offset in tests/cases/offset_*.patch to a copy of the tracked files, runs the trim bench on the copy and on the tree itself at tt with mismatch off, and requires the transistor search's code and the model's optimum for I to move by the same step, with Q still. A case that fails is printed as a miss and must be listed in signoff/pending; a run that cannot be read fails the test. In its run on this machine (the tree of commit 9cc9949 with the two cases, 7.9 minutes with the three runs side by side, extracted core):
+The model bench (scripts/model_bench.py) fits the gain and RF pole to the conversion gain at RF 1.0 and 1.5 GHz (one tone at -30 dBm, IF 10 MHz) and reads the output pole from the output impedance. The intercept A is read from a two-tone run at 2.005 and 2.010 GHz with tones of amplitude a (-20 dBm each). That reading holds the cubic's own compression, so the model's small-signal intercept is vip3^2 = h1 h2 A^2 / r + (h1^2 + 2 h2^2) a^2, where h1 and h2 are the RF pole's response at the two tones and r is the output pole's response at the wanted IF (15 MHz) over that at the product's (10 MHz). Without the poles this is A^2 + 3 a^2. The model, run at -20 dBm, then gives the transistors' intercept (iip3_rf_2g), and the bench fails if the two differ by more than 0.1 dB. The gain is compared at RF 2.0 GHz with one tone at -30 dBm, the model against a single-tone transient of the macro (model_gain_agreement). The bench's model runs hold code 8, where the trim weights multiply zero, so it takes no trim terms, and its duty-cycle errors are read in the 2 GHz transient.
+
+The trim bench probes the duty-cycle errors and the trim weights in its own search deck at 27 C and 1.8 V, runs the model at all sixteen codes and prints code_step against its own choice (trim_code_agreement). The weight per bit is taken at the buffer outputs that drive the quad gates: the duty step of each lower buffer from code 4 to code 12 (bit 3 alone) in the search transient sets the scale, and the one-hot operating points of the trimmed stage set the ratio of the bits. The stage's own slope at its zero crossing would overstate the step, because the limiting stages and the AC-coupled output pass only part of it.
+
+The offset trim test (`make offset-trim`, scripts/offset_trim.py, run by `make test` beside the sign-off) applies each deliberate offset in tests/cases/offset_*.patch to a copy of the tracked files, runs the trim bench on the copy and on the tree itself at tt with mismatch off, and requires the transistor search's code and the model's optimum for I to move by the same step, with Q still. A case that fails is printed as a miss and must be listed in signoff/pending, and a case that passes must not be; a run that cannot be read fails the test. Each run's closest approaches are printed. In its run on this machine (`make offset-trim` on commit 46ddad4 with the three cases, 9.8 minutes with the four runs side by side, symmetric extracted core), the base run chose code 8 on both channels on transistors and in the model, with closest approaches at 7.96 for I at both LO frequencies:
 
 | case | offset | code for I, transistors | model's optimum for I | result |
 |---|---|---|---|---|
-| offset_lo0_stage2 | about 11 uA from vdd into stage2_p of the I buffer, where the trim acts | 8 to 6 | 8 to 6 | pass |
-| offset_lo0_output | 366 kohm from lo0_p to vss, after the buffer's limiting stages | 8 to 10 | 8 to 11 | miss, listed |
+| offset_lo0_stage2 | about 11 uA from vdd into stage2_p of the I buffer, where the trim acts | 8 to 6 | 8 to 5 | miss, listed |
+| offset_lo0_stage2_large | about 30 uA into stage2_p of the I buffer, about seven codes | 8 to 2 | 8 to 2 | pass |
+| offset_lo0_output | 366 kohm from lo0_p to vss, after the buffer's limiting stages | 8 to 10 | 8 to 12 | miss, listed |
 
-The second case is a miss of the model: it reads the output offset as a duty-cycle error that grows in proportion to the LO frequency (2.6 codes at 500 MHz and 3.2 codes at 1 GHz of the trim weight), while the transistors' closest approach lies at codes 10.66 and 10.48, so the quads respond to an offset at their gates less at 1 GHz than the zero crossings alone say.
+In the first stage-two case the transistors' closest approach lies at codes 5.45 and 5.51 (500 MHz and 1 GHz) and the model's rejection peaks between codes 5 and 6, so both optima lie near the half code, and the two searches, which weigh the LO frequencies differently, round them to neighbouring codes. The larger stage-two case moves both by six codes. The output case is a miss of the model: it reads the output offset as a duty-cycle error of 3.1 codes of its step per code at 500 MHz and 4.0 codes at 1 GHz, while the transistors' closest approach lies at codes 10.69 and 10.49, so the quads respond to an offset at their gates less at 1 GHz than the duty there says. A run of the same test on the shielded layout (commit ae733a8) moved the larger stage-two case to codes 3 and 2, a listed miss there.
 
 ## Ports
 
