@@ -43,12 +43,16 @@ def start(tree, out, log):
     return subprocess.Popen(command, cwd=tree, stdout=log, stderr=subprocess.STDOUT)
 
 
-def read_codes(out):
+def command_log(out):
     path = out / "spec" / "trim" / CORNER / "command.log"
     try:
-        text = path.read_text()
+        return path, path.read_text()
     except OSError as error:
         raise SystemExit(f"{path}: cannot read ({error})")
+
+
+def read_codes(out):
+    path, text = command_log(out)
     codes = {}
     for name in FIGURES:
         found = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
@@ -66,11 +70,7 @@ def read_codes(out):
 
 def read_approaches(out):
     # the search's closest approach for each channel and lo, as the trim bench prints it
-    path = out / "spec" / "trim" / CORNER / "command.log"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SystemExit(f"{path}: cannot read ({error})")
+    path, text = command_log(out)
     approaches = {}
     for channel in ("i", "q"):
         for label in ("500m", "1g"):
