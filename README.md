@@ -67,40 +67,35 @@ mixer_core measures 124.6 um by 255.5 um (31,828 um2). The Q channel is drawn on
 
 ## Results
 
-The reference manual, with ports, operating conditions, the results at each corner, curves, the trim procedure and integration notes, is doc/datasheet.md.
+The reference manual, with ports, operating conditions, every row's minimum, typical and maximum at the sign-off corners with its view, the supply current at each corner and crossing, curves, the trim procedure and integration notes, is doc/datasheet.md.
 
-Every transistor figure below comes from `signoff run signoff/mixer.toml` in the CI run of commit 198802e on a fresh clone (.ci/run with an empty HOME). mixer_core is its extracted layout (capacitance only), and lo_network, lo_buffer, bias_mirror, cm_feedback and mixer_top are schematics with junction areas and estimated wire loads. The model figures come from `signoff sim signoff/mixer.toml model` and `make trim` on commit d99cf97, whose circuits are the same. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high R and C) and ff_hot (ff, 1.89 V, 105 C, low R and C). Rows with mismatch use three fixed-seed samples at each corner, and the worst sample is given. The trim code is searched at 27 C and 1.8 V on each corner's process, passives and seed, and the rejection is recorded at the corner's own temperature and supply.
+Every figure below comes from the CI run of commit 2d2d6b5 on a fresh clone (.ci/run with an empty HOME), where both configurations ended SIGNOFF PASS. The transistor rows simulate mixer_core as its extracted layout (capacitance only) and lo_network, lo_buffer, bias_mirror and cm_feedback as schematics with junction areas, with estimated wire loads on the nets between blocks; the model rows come from the real-number model with terms taken in the same runs. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high R and C) and ff_hot (ff, 1.89 V, 105 C, low R and C). Rows with mismatch use three fixed-seed samples at each corner, and the worst is given. The trim code is searched at 27 C and 1.8 V on each corner's process, passives and seed, and the rejection is recorded at the corner's own temperature and supply.
 
-| figure | limit | worst | source |
+| figure | limit | worst | view |
 |---|---|---|---|
-| LO rejection after trim, LO 500 MHz | at least 26 dB | 38.6 dB (ss_cold, sample 2) | extracted core |
-| LO rejection after trim, LO 1 GHz | at least 26 dB | 35.6 dB (ss_cold, sample 2) | extracted core |
-| LO rejection at code 8, LO 500 MHz | printed | 38.3 dB (ss_cold, sample 2) | extracted core |
-| LO rejection at code 8, LO 1 GHz | printed | 35.3 dB (ss_cold, sample 2) | extracted core |
-| conversion gain, RF 1.0 GHz | at least 5 dB | 9.4 dB (ff_hot) | extracted core |
-| conversion gain, RF 2.0 GHz | at least 5 dB | 8.7 dB (ff_hot) | extracted core |
-| conversion gain, whole macro, RF 1.5 GHz | at least 5 dB | 9.1 dB (ff_hot) | extracted core |
-| LO phase error, 500 MHz to 1 GHz | at most 4 deg | 2.6 deg (ff_hot) | schematic with wire loads |
-| LO phase error with mismatch | at most 4 deg | 3.4 deg (ff_hot, sample 2) | schematic with wire loads |
-| LO edge at the quad gates, 10 to 90%, LO 1 GHz | at most 150 ps | 129.7 ps (ss_cold) | extracted core |
-| supply-tone rejection, 1 MHz, LO 500 MHz and 1 GHz | at least 35 dB | 53.3 dB (tt, sample 2) | extracted core |
-| supply-tone rejection, 10 MHz, LO 500 MHz and 1 GHz | at least 35 dB | 54.9 dB (ss_cold, sample 2) | extracted core |
-| supply current, LO at 1 GHz | at most 17 mA | 15.0 mA (tt only) | extracted core |
-| common-mode loop phase margin | at least 45 deg | 67.7 deg (ss_cold) | extracted core |
-| output common mode with mismatch | 1.3 to 1.6 V | 1.352 V (ss_cold, sample 2), 1.550 V (ff_hot, sample 2) | extracted core |
-| output common mode after power-up | 1.3 to 1.6 V | 1.365 V (ss_cold), 1.513 V (ff_hot) | extracted core |
-| stack margin over vdsat with mismatch | at least 0 mV | 94.2 mV (ff_hot, sample 3) | extracted core |
-| bias_mirror margin over vdsat | at least 50 mV | 157.8 mV (ss_cold) | schematic |
-| buffer reference against 1/R | within 15% | -7.7% (ss_cold), +7.6% (ff_hot) | schematic |
-| DSB noise figure, estimate from .noise | stretch, at most 14 dB | 17.7 dB (ff_hot), missed | extracted core, estimate |
+| LO rejection after trim, LO 500 MHz | at least 26 dB | 38.2 dB (ss_cold, sample 2) | extracted core, schematic LO path |
+| LO rejection after trim, LO 1 GHz | at least 26 dB | 34.7 dB (ss_cold, sample 2) | extracted core, schematic LO path |
+| LO rejection after trim, stretch | at least 35 dB | 34.7 dB at 1 GHz (ss_cold, sample 2), missed | extracted core, schematic LO path |
+| LO rejection at code 8, LO 500 MHz and 1 GHz | printed | 37.8 and 34.5 dB (ss_cold, sample 2) | extracted core, schematic LO path |
+| trim code against the model's optimum | at most 1 code | 1 code | transistors against the model |
+| conversion gain, RF 1.0 and 2.0 GHz | at least 5 dB | 9.6 and 8.9 dB (ff_hot) | extracted core, schematic LO path |
+| conversion gain, whole macro, RF 1.5 GHz | at least 5 dB | 9.3 dB (ff_hot), 11.0 dB at tt | extracted core, schematic LO path |
 | conversion gain, core alone, RF 2.0 GHz | at least 5 dB | 7.7 dB (ff_hot) | extracted core |
-| IIP3, RF 2 GHz | at least -10 dBm | -3.87 dBm (ss_cold); -2.22 dBm at tt | model |
-| model against transistors, gain at RF 2 GHz | at most 1 dB | 0.10 dB (ss_cold) | model against extracted core |
-| trim code against the model's optimum | at most 1 code | 1 code (six of the nine runs, every corner) | model against extracted core |
+| LO phase error, without and with mismatch | at most 4 deg | 2.6 and 3.4 deg (ff_hot) | schematic LO path, extracted core |
+| LO edge at the quad gates, LO 1 GHz | at most 150 ps | 139.7 ps (ss_cold) | extracted core, schematic LO path |
+| supply-tone rejection, 1 and 10 MHz | at least 35 dB | 54.9 dB (ff_hot, sample 2) and 56.9 dB (ss_cold, sample 2) | extracted core, schematic LO path |
+| supply current, LO at 1 GHz, tt | at most 17 mA | 14.96 mA | extracted core, schematic LO path |
+| common-mode loop phase margin | at least 45 deg | 67.3 deg (ss_cold) | extracted core, schematic loop |
+| output common mode with mismatch, after power-up | 1.3 to 1.6 V | 1.351 to 1.550 V, 1.365 to 1.513 V | extracted core, schematic LO path |
+| stack margin over vdsat with mismatch | at least 0 mV | 97.7 mV (ff_hot, sample 3) | extracted core, schematic LO path |
+| bias_mirror margin, buffer reference against 1/R | at least 50 mV, within 15% | 157.8 mV, -7.7 to +7.6% | schematic bias_mirror |
+| IIP3, RF 2 GHz | at least -10 dBm | -3.47 dBm (ss_cold) | model |
+| model against transistors, gain at RF 2 GHz, -30 dBm | at most 1 dB | 0.03 dB (ff_hot) | model against extracted core |
+| DSB noise figure, stretch | at most 14 dB | 16.9 dB (ff_hot), missed | estimate from .noise, extracted core |
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis. The noise bench holds both quads in one switching state with the gate levels from bias_mirror, leaves the LO buffers out, adds the thermal noise of the res_high_po loads and degeneration by hand (the kit's model of that resistor is noiseless), and scales by pi^2/8 for square-wave commutation.
+The IIP3 figure is the model's, and the model bench requires it to lie within 0.1 dB of the transistors' two-tone reading at the probe level. The noise figure is an estimate, because ngspice has no periodic noise analysis. The noise bench holds both quads in one switching state with the gate levels from bias_mirror, leaves the LO buffers out, takes every device's noise from .noise (the kit's res_high_po is noisy there), and scales by pi^2/8 for square-wave commutation.
 
-The runs outside CI are recorded in doc/: the crossings of the specification's ranges (doc/crossings.rst), 30 mismatch samples of the trim rows at ss_cold (doc/mismatch.rst) the trim bench's resolution with mismatch off (doc/trim_resolution.rst: 66.7 dB on the schematic core, the bench's floor, and 58.9 dB on the extracted core) and the slips tried for the model's planted fault (doc/model_fault.rst). The open items, each with its reason, are in signoff/pending.
+The runs outside CI are recorded in doc/: the crossings of the specification's ranges (doc/crossings.rst, on the shielded core of commit 198802e), 30 mismatch samples of the trim rows at ss_cold on the symmetric core (doc/mismatch.rst: lowest 36.5 dB at 500 MHz and 34.7 dB at 1 GHz after trim), the trim bench's resolution with mismatch off (doc/trim_resolution.rst: 66.7 dB on the schematic core, the bench's floor, and 58.9 dB on the symmetric extracted core), the p/n table of the core's extraction (doc/mixer_core_pn_table.rst) and the slips tried for the model's planted fault (doc/model_fault.rst). The open items, each with its reason, are in signoff/pending.
 
 ## Running
 
@@ -124,22 +119,20 @@ The benches are plain ngspice decks in benches/, with their measurement in scrip
 
 The project is judged by `signoff`, a sign-off command installed on the machine (`signoff help`), which the project needs and does not contain. `signoff run signoff/mixer.toml` simulates every bench at the corners of the specification, with fixed-seed mismatch where a row asks for it, and holds each figure to the limits in signoff/mixer.limits.toml, an unchanged copy of the locked limits. mixer_core is simulated there as its extracted layout (parasitics = "c"). `signoff run signoff/mixer_core.toml` checks the drawn core alone: Magic and KLayout DRC, netgen LVS, extraction and one row on the core's own gain. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. While a row of the specification is still open the verdict is SIGNOFF OPEN; signoff/pending lists each open item, the specification's and the project's own, with its reason. CI (.ci/run) installs what it needs, prints that list and runs `make test`.
 
-Each bench's slowest run in the CI run of commit 99f2ac7 on a fresh clone (.ci/run with an empty HOME), from its first file to its last, with eight runs side by side on this otherwise idle eight-core machine, and the time-out that the configuration gives it (at least 2.5 times the slowest run seen in this run or the one of commit fe226ff).
+`make test` starts both configurations and the offset trim test together. Each bench's slowest run in the CI run of commit 2d2d6b5 on a fresh clone (.ci/run with an empty HOME), from its first file to its last, with up to fifteen runs side by side on this otherwise idle eight-core machine, and the time-out that the configuration gives it (at least 2.5 times the slowest run, set after that run):
 
 | bench | runs | slowest run | minutes |
 |---|---|---|---|
-| trim | 9 | 11.5 min (10.3 min in the run of commit fe226ff) | 30 |
-| supply_tone | 9 | 10.1 min (12.0 min in the run of commit fe226ff) | 35 |
-| model | 3, and 3 for the planted fault | 7.4 min, 6.2 min with the fault (8.7 min in the run of commit fe226ff) | 45 |
-| gain | 3 | 5.6 min (7.9 min in the run of commit fe226ff) | 20 |
-| top | 12 | 4.0 min (5.1 min in the run of commit fe226ff) | 20 |
-| lo_phase | 12 | 2.8 min (3.7 min in the run of commit fe226ff) | 15 |
-| supply | 3, and 3 for the planted fault | 5.7 min, 4.7 min with the fault (8.7 min in the run of commit 198802e) | 25 |
+| trim | 9, and 4 in the offset trim test | 20.1 min, 19.5 min in the offset trim test | 55 |
+| supply_tone | 9 | 15.0 min | 40 |
+| model | 3, and 3 for the planted fault | 9.2 min, 10.1 min with the fault | 45 |
+| gain | 3 | 7.6 min | 20 |
+| top | 12 | 7.4 min | 20 |
+| lo_phase | 12 | 5.1 min | 15 |
+| supply | 3, and 3 for the planted fault | 7.5 min, 7.5 min with the fault | 25 |
 | cmfb, bias, noise | 3 each | under 0.5 min | default |
-| mixer_core (its own configuration) | 3 | 1.5 min (run of commit fe226ff) | 10 |
+| mixer_core (its own configuration) | 3 | 5.2 min | 15 |
 
-The offset trim test ran beside the sign-off in that CI run and took 11.0 minutes for its three trim runs side by side; its runs take the trim bench's 30-minute time-out.
-
-The CI run of commit 99f2ac7 took 2925 s (48.7 minutes) in all, under the 60 minutes that bound CI on this machine and well over the 30 minutes aimed at; the 30-minute aim is not met. Both configurations ended SIGNOFF PASS there: every row of the specification and of the project is met at every corner, and the three planted faults are caught (the swapped common-mode inputs by power_up_common_mode_low, the long target unit by iip3_rf_2g at all three corners, -10.7 to -15.0 dBm, and the open coupling plate by LVS). Its figures equal those of the run of commit 198802e in the table above. The project's own open items (the offset trim test's case after the buffer's limiting stages, the LO edge at two crossings and the noise figure's stretch) stand in signoff/pending, which CI prints.
+That CI run took 4497 s (75.0 minutes) in all, over the 60 minutes that should bound CI on this machine, and the 30-minute aim is not met. The machine of this run is slower than the one of the earlier records: one lo_phase run at tt without mismatch took 4.4 minutes alone on the shielded core of commit 8661c43, against 2.8 minutes for the slowest lo_phase run of the CI run of commit 99f2ac7 (48.7 minutes in all), and 4.6 minutes on the symmetric core, so the symmetric core costs about 5% of a run and most of the growth comes from the slower machine, with the offset trim test's fourth run adding the rest. Both configurations ended SIGNOFF PASS: every binding row and every project row is met at every corner, and the three planted faults are caught (the swapped common-mode inputs by power_up_common_mode_low, the long target unit by iip3_rf_2g at tt and ss_cold, -11.06 and -12.04 dBm from the model and on the transistors alike, while at ff_hot both read -9.39 dBm, and the open coupling plate by LVS). Three stretch rows are missed and listed in signoff/pending (the noise figure estimate, lor_trimmed_1g_stretch at ss_cold sample 2 and supply_current_corners at ff_hot), with the offset trim test's two listed misses, the LO edge at two crossings and the blocks not drawn yet.
 
 Tools: ngspice, Icarus Verilog (iverilog -g2012, for the model), Magic, netgen, KLayout with its Python module, Python 3 with NumPy and pytest, GNU make and signoff. The datasheet plots use matplotlib, which CI does not need.

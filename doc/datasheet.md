@@ -25,7 +25,7 @@ The macro has no logic: the trim word is a static pin word, buffered by inverter
 
 | port | direction | level | impedance and drive |
 |---|---|---|---|
-| vdd, vss | supply | 1.71 to 1.89 V | the only supply; 15.0 mA at tt with the LO at 1 GHz |
+| vdd, vss | supply | 1.71 to 1.89 V | the only supply; 14.96 mA at tt with the LO at 1 GHz (Supply current below) |
 | rf_p, rf_n | input | AC-coupled, no DC path | high impedance: each pin sees two 1 pF MIM coupling capacitors into the gm gates, each gate biased through 10 kohm. The benches drive it from 100 ohm differential (50 ohm a side) with 100 ohm across the pins, where -30 dBm is 14.1 mV peak differential |
 | lo_p, lo_n | input | DC path to the source through the LO network | 4 dBm available from 50 ohm differential (1.0 V peak differential open circuit) into an RC network budgeted at no less than 150 ohm differential at 1 GHz |
 | ibias | input | about 0.65 V | 50 uA sunk into the macro from an external current source; the pin sits near 0.65 V, and the macro has no start-up of its own and needs none |
@@ -47,56 +47,69 @@ The sign-off corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high 
 
 ## Results
 
-The tables below are printed by scripts/datasheet_table.py from the values that signoff wrote for the runs named under each; the limits are the specification's (and the project's own rows), and each row's verdict is signoff's. Every row is met except the noise figure estimate, a stretch row that gates nothing.
+The tables below are printed by scripts/datasheet_table.py from the values that signoff wrote in the CI run of commit 2d2d6b5, and from the configurations, which give each row's view: a cell with a layout (mixer_core) is its extraction, capacitance only, every other block its schematic, and the model rows the real-number model. The noise figure is an estimate from .noise. The limits are the specification's and the project's own rows, and each row's verdict is signoff's. Both configurations ended SIGNOFF PASS. Three stretch rows, which gate nothing, are missed: the noise figure estimate at every corner, lor_trimmed_1g_stretch at ss_cold sample 2 (34.7 dB), and supply_current_corners at ff_hot (17.85 mA, where the specification's 17 mA binds at typical only).
 
-| row | limit | unit | tt | ss_cold | ff_hot | view |
+| row | limit | unit | min | typ | max | view |
 |---|---|---|---|---|---|---|
-| lor_trimmed_500m | at least 26 | dB | 39.49 to 48.79 | 38.62 to 48.59 | 40.02 to 59.5 | transistors, extracted core |
-| lor_trimmed_1g | at least 26 | dB | 36.58 to 51.78 | 35.62 to 50.28 | 37.38 to 48.4 | transistors, extracted core |
-| trim_code_agreement | at most 1 | codes | 0 to 1 | 0 to 1 | 0 to 1 | transistors against the model |
-| lor_trimmed_500m_stretch | at least 35 (stretch) | dB | 39.49 to 48.79 | 38.62 to 48.59 | 40.02 to 59.5 | transistors, extracted core |
-| lor_trimmed_1g_stretch | at least 35 (stretch) | dB | 36.58 to 51.78 | 35.62 to 50.28 | 37.38 to 48.4 | transistors, extracted core |
-| lor_untrimmed_500m | at least 26 (stretch) | dB | 39.1 to 56.75 | 38.28 to 53.07 | 39.7 to 59.5 | transistors, extracted core |
-| lor_untrimmed_1g | at least 26 (stretch) | dB | 36.26 to 46.04 | 35.28 to 45.74 | 37.13 to 47.56 | transistors, extracted core |
-| gain_rf_1g | at least 5 | dB | 11.19 | 12.41 | 9.422 | transistors, extracted core |
-| gain_rf_2g | at least 5 | dB | 10.46 | 11.66 | 8.711 | transistors, extracted core |
-| function_typical | at least 5 | dB | 10.88 | not run | not run | transistors, extracted core |
-| function_corners | at least 5 | dB | 10.88 | 12.08 | 9.107 | transistors, extracted core |
-| lo_phase_error | at most 4 | deg | 2.205 | 1.892 | 2.641 | transistors, extracted core |
-| supply_tone_1m | at least 35 | dB | 53.25 to 59.02 | 53.89 to 57.09 | 53.45 to 59.73 | transistors, extracted core |
-| supply_tone_10m | at least 35 | dB | 57.13 to 61.53 | 54.87 to 57.42 | 57.36 to 62.5 | transistors, extracted core |
-| supply_current | at most 17 | mA | 14.96 | not run | not run | transistors, extracted core |
-| cmfb_phase_margin | at least 45 | deg | 70.37 | 67.68 | 73.07 | transistors, extracted core |
-| iip3_rf_2g | at least -10 | dBm | -2.216 | -3.871 | -0.3643 | model |
-| model_gain_agreement | at most 1 | dB | 0.04501 | 0.1021 | 0.037 | model |
-| noise_figure_dsb | at most 14 (stretch) | dB | 17.01 | 16.6 | 17.7 | transistors, extracted core |
-| output_common_mode_low | at least 1.3 | V | 1.424 to 1.437 | 1.352 to 1.364 | 1.498 to 1.511 | transistors, extracted core |
-| output_common_mode_high | at most 1.6 | V | 1.433 to 1.476 | 1.36 to 1.403 | 1.507 to 1.55 | transistors, extracted core |
-| stack_margin | at least 0 | mV | 164.2 to 175.2 | 114.4 to 134.6 | 94.19 to 103.4 | transistors, extracted core |
-| lo_phase_error_mismatch | at most 4 | deg | 2.325 to 3.005 | 2.149 to 2.581 | 2.681 to 3.444 | transistors, extracted core |
-| lo_edge_time | at most 150 | ps | 118.8 | 129.7 | 110.8 | transistors, extracted core |
-| power_up_common_mode_low | at least 1.3 | V | 1.439 | 1.365 | 1.513 | transistors, extracted core |
-| power_up_common_mode_high | at most 1.6 | V | 1.439 | 1.365 | 1.513 | transistors, extracted core |
-| bias_margin | at least 50 | mV | 313.1 | 157.8 | 347.5 | transistors, extracted core |
-| buffer_reference | at least -15 and at most 15 | % | -0.01371 | -7.72 | 7.61 | transistors, extracted core |
+| lor_trimmed_500m | at least 26 | dB | 38.22 | 46.65 | 53.32 | extracted mixer_core; schematic bias_mirror, cm_feedback, lo_buffer, lo_network |
+| lor_trimmed_1g | at least 26 | dB | 34.75 | 47.68 | 51.23 | extracted mixer_core; schematic bias_mirror, cm_feedback, lo_buffer, lo_network |
+| trim_code_agreement | at most 1 | codes | 0 | 1 | 1 | extracted mixer_core; schematic bias_mirror, cm_feedback, lo_buffer, lo_network, against the model |
+| lor_trimmed_500m_stretch | at least 35 (stretch) | dB | 38.22 | 46.65 | 53.32 | extracted mixer_core; schematic bias_mirror, cm_feedback, lo_buffer, lo_network |
+| lor_trimmed_1g_stretch | at least 35 (stretch) | dB | 34.75 | 47.68 | 51.23 | extracted mixer_core; schematic bias_mirror, cm_feedback, lo_buffer, lo_network |
+| lor_untrimmed_500m | at least 26 (stretch) | dB | 37.8 | 42.92 | 57.97 | extracted mixer_core; schematic bias_mirror, cm_feedback, lo_buffer, lo_network |
+| lor_untrimmed_1g | at least 26 (stretch) | dB | 34.51 | 44.16 | 47.89 | extracted mixer_core; schematic bias_mirror, cm_feedback, lo_buffer, lo_network |
+| gain_rf_1g | at least 5 | dB | 9.612 | 11.36 | 12.57 | extracted mixer_core; schematic bias_mirror, cm_feedback, lo_buffer, lo_network |
+| gain_rf_2g | at least 5 | dB | 8.86 | 10.6 | 11.78 | extracted mixer_core; schematic bias_mirror, cm_feedback, lo_buffer, lo_network |
+| function_typical | at least 5 | dB | 11.03 | 11.03 | 11.03 | extracted mixer_core; schematic bias_mirror, cm_feedback, lo_buffer, lo_network |
+| function_corners | at least 5 | dB | 9.275 | 11.03 | 12.22 | extracted mixer_core; schematic bias_mirror, cm_feedback, lo_buffer, lo_network |
+| lo_phase_error | at most 4 | deg | 1.889 | 2.212 | 2.643 | extracted mixer_core; schematic bias_mirror, cm_feedback, lo_buffer, lo_network |
+| supply_tone_1m | at least 35 | dB | 54.9 | 58.49 | 65.99 | extracted mixer_core; schematic bias_mirror, cm_feedback, lo_buffer, lo_network |
+| supply_tone_10m | at least 35 | dB | 56.91 | 61.86 | 66.05 | extracted mixer_core; schematic bias_mirror, cm_feedback, lo_buffer, lo_network |
+| supply_current | at most 17 | mA | 14.96 | 14.96 | 14.96 | extracted mixer_core; schematic bias_mirror, cm_feedback, lo_buffer, lo_network |
+| cmfb_phase_margin | at least 45 | deg | 67.32 | 70.01 | 72.71 | extracted mixer_core; schematic bias_mirror, cm_feedback |
+| iip3_rf_2g | at least -10 | dBm | -3.472 | -1.945 | -0.2415 | model |
+| model_gain_agreement | at most 1 | dB | 0.01028 | 0.01028 | 0.02713 | model |
+| noise_figure_dsb | at most 14 (stretch) | dB | 15.84 | 16.27 | 16.95 | estimate from .noise, extracted mixer_core; schematic bias_mirror |
+| output_common_mode_low | at least 1.3 | V | 1.351 | 1.426 | 1.511 | extracted mixer_core; schematic bias_mirror, cm_feedback, lo_buffer, lo_network |
+| output_common_mode_high | at most 1.6 | V | 1.36 | 1.461 | 1.55 | extracted mixer_core; schematic bias_mirror, cm_feedback, lo_buffer, lo_network |
+| stack_margin | at least 0 | mV | 97.65 | 171.6 | 176.6 | extracted mixer_core; schematic bias_mirror, cm_feedback, lo_buffer, lo_network |
+| lo_phase_error_mismatch | at most 4 | deg | 2.138 | 2.432 | 3.443 | extracted mixer_core; schematic bias_mirror, cm_feedback, lo_buffer, lo_network |
+| lo_edge_time | at most 150 | ps | 116.6 | 127.1 | 139.7 | extracted mixer_core; schematic bias_mirror, cm_feedback, lo_buffer, lo_network |
+| power_up_common_mode_low | at least 1.3 | V | 1.365 | 1.439 | 1.513 | extracted mixer_core; schematic bias_mirror, cm_feedback, lo_buffer, lo_network |
+| power_up_common_mode_high | at most 1.6 | V | 1.365 | 1.439 | 1.513 | extracted mixer_core; schematic bias_mirror, cm_feedback, lo_buffer, lo_network |
+| bias_margin | at least 50 | mV | 157.8 | 313.1 | 347.5 | extracted mixer_core; schematic bias_mirror, cm_feedback, lo_buffer, lo_network |
+| buffer_reference | at least -15 and at most 15 | % | -7.72 | -0.01371 | 7.61 | extracted mixer_core; schematic bias_mirror, cm_feedback, lo_buffer, lo_network |
+| supply_current_corners | at most 17 (stretch) | mA | 12.52 | 14.96 | 17.85 | extracted mixer_core; schematic bias_mirror, cm_feedback, lo_buffer, lo_network |
 
-From the CI run of commit 198802e (transistor rows), and signoff sim signoff/mixer.toml model and make trim on commit d99cf97 (model rows and trim_code_agreement), on the same circuits. Each cell is the lowest to highest figure over the samples at that corner, or the one figure where the row runs without mismatch.
-
+From the CI run of commit 2d2d6b5 on a fresh clone (.ci/run, empty HOME). Minimum and maximum are taken over every corner and sample that the row runs, and typ is the figure at tt, the median of its samples where the row has samples. Schematic blocks carry junction areas, and the benches of the whole macro carry the estimated wire loads between its blocks.
 
 The drawn core alone, into the filter load, with an LO drive of the buffers' source impedance and edges:
 
-| row | limit | unit | tt | ss_cold | ff_hot | view |
+| row | limit | unit | min | typ | max | view |
 |---|---|---|---|---|---|---|
-| gain_rf_2g | at least 5 | dB | 9.815 | 11.28 | 7.664 | transistors, extracted core |
+| gain_rf_2g | at least 5 | dB | 7.685 | 9.861 | 11.34 | extracted mixer_core; schematic bias_mirror |
 
-From signoff run signoff/mixer_core.toml in the CI run of commit 198802e: mixer_core alone, extracted. Each cell is the lowest to highest figure over the samples at that corner, or the one figure where the row runs without mismatch.
+From the CI run of commit 2d2d6b5 on a fresh clone (.ci/run, empty HOME). Minimum and maximum are taken over every corner and sample that the row runs, and typ is the figure at tt, the median of its samples where the row has samples. Schematic blocks carry junction areas, and the benches of the whole macro carry the estimated wire loads between its blocks.
 
+### Supply current
 
-The crossings of the ranges (doc/crossings.rst) meet every row but the LO edge time at two hot, high-R crossings (151.5 and 151.7 ps against the project's 150 ps). Thirty mismatch samples at ss_cold (doc/mismatch.rst) give at least 38.1 dB at 500 MHz and 35.6 dB at 1 GHz after trim.
+The specification's 17 mA binds at tt, 1.8 V and 27 C, where the macro draws 14.96 mA with the LO at 1 GHz. Elsewhere the current is printed for integration:
+
+| where | supply current | source |
+|---|---|---|
+| tt, 1.8 V, 27 C | 14.96 mA | CI run of commit 2d2d6b5 |
+| ss_cold (ss, 1.71 V, -40 C, high R and C) | 12.52 mA | CI run of commit 2d2d6b5 |
+| ff_hot (ff, 1.89 V, 105 C, low R and C) | 17.85 mA | CI run of commit 2d2d6b5 |
+| ff, -40 C, 1.89 V, low R and C (crossing) | 17.7 mA | make crossings, commit 198802e (doc/crossings.rst) |
+| tt, 27 C, low R and C (crossing) | 16.7 mA | make crossings, commit 198802e (doc/crossings.rst) |
+
+The crossings were run on the shielded layout of the core that preceded the symmetric one and were not run again. The supply current is set by the LO buffers' resistor-loaded stages, whose tails follow vdd over the on-chip resistors, so it rises with the supply and with low R.
+
+Thirty mismatch samples at ss_cold (doc/mismatch.rst, make mismatch on commit 8f14ec7, symmetric core) give at least 36.5 dB at 500 MHz and 34.7 dB at 1 GHz after trim. The crossings (doc/crossings.rst, commit 198802e) met every row but the LO edge time at two hot, high-R crossings (151.5 and 151.7 ps against the project's 150 ps).
 
 ## Curves
 
-Conversion gain against RF frequency, from the model bench (`signoff sim signoff/mixer.toml model`, on commit d99cf97): transistors with the extracted core at 1.0 and 1.5 GHz (-30 dBm, one tone) and at 2.005 GHz (two tones at -20 dBm each), and the model's curve from the terms it takes there.
+Conversion gain against RF frequency, from the model bench (`signoff sim signoff/mixer.toml model`, on commit d99cf97, with the shielded core and before the bench's intercept was referred to small signal, so the model's curve at 2.005 GHz there carries the compression twice; the plots were not made again): transistors with the extracted core at 1.0 and 1.5 GHz (-30 dBm, one tone) and at 2.005 GHz (two tones at -20 dBm each), and the model's curve from the terms it takes there.
 
 ![conversion gain against RF frequency](gain_vs_rf.png)
 
@@ -108,7 +121,7 @@ Output spectrum of the I and Q outputs with two tones at 2.005 and 2.010 GHz, -2
 
 ![output spectrum](output_spectrum.png)
 
-Layout of mixer_core, 154.3 um by 190.0 um (29,311 um2), from build/gds/mixer_core.gds (`make plot`).
+Layout of mixer_core, 124.6 um by 255.5 um (31,828 um2), from build/gds/mixer_core.gds (`make plot`). The LO ports leave across the top edge in the order 90, 0, 45, 135, and the baseband, tail and bleed ports across the bottom.
 
 ![mixer_core layout](mixer_core_layout.png)
 
@@ -122,11 +135,11 @@ The trim is set once per part, at test, at 27 C and 1.8 V:
 4. For each channel, fit a straight line to the three beat vectors against the code at each LO frequency, and choose the code whose predicted beat, over the 40 MHz amplitude, is smallest at the worse of the two LO frequencies.
 5. Program that code into the channel's trim pins (fuses or the host's register); it stays the same at every temperature and supply.
 
-The trim bench (scripts/trim.py) runs exactly this search on the transistors and then records the LO rejection with the chosen code at the corner's own temperature and supply. The real-number model runs all sixteen codes from the duty-cycle errors and trim weights probed in the same search, and trim_code_agreement holds the two choices within one code. The offset trim test (README, Model) plants an offset on the I channel's lower buffer in a copy: one at the trimmed stage moves both choices by the same two codes, and one at the quad gates moves the search's code by two and the model's by three, so the model serves an offset that arises before the buffer's limiting stages and is one code out for one after them (trim bench at tt, mismatch off, on the circuits of commit 9cc9949).
+The trim bench (scripts/trim.py) runs exactly this search on the transistors and then records the LO rejection with the chosen code at the corner's own temperature and supply. The real-number model runs all sixteen codes from the duty-cycle errors and trim weights probed in the same search, the weights scaled by the duty step at the buffer outputs, and trim_code_agreement holds the two choices within one code. The offset trim test (README, Model) plants an offset on the I channel's lower buffer in a copy. An offset of about seven codes at the trimmed stage moves both choices by six codes. One of about two and a half codes there moves the search's code by two and the model's by three, because both optima lie near a half code. One at the quad gates moves the search's code by two and the model's by four (trim bench at tt, mismatch off, `make offset-trim` on commit 46ddad4).
 
 ## Power-up
 
-No sequencing is needed. The supply may ramp with ibias present or arriving later; the common-mode loops settle the outputs inside 1.3 to 1.6 V whether the bleed gates start at vss or at vdd (supply bench, power_up_common_mode_low and _high: 1.365 to 1.513 V, read 380 to 400 ns after the start of the run, in the CI run of commit 198802e). Longer settling times were not simulated.
+No sequencing is needed. The supply may ramp with ibias present or arriving later; the common-mode loops settle the outputs inside 1.3 to 1.6 V whether the bleed gates start at vss or at vdd (supply bench, power_up_common_mode_low and _high: 1.365 to 1.513 V, read 380 to 400 ns after the start of the run, in the CI run of commit 2d2d6b5). Longer settling times were not simulated.
 
 ## Integration notes
 
@@ -135,8 +148,8 @@ No sequencing is needed. The supply may ramp with ibias present or arriving late
 - Decoupling: the benches drive vdd from a source with 10 mV tones at 1 and 10 MHz and no decoupling, so supply-tone rejection holds without it; the decoupling the host's supply needs has not been sized here.
 - Filter load: the baseband filter should present about 20 kohm differential and no more than about 1 pF a side; a heavier load lowers the gain (the loads are 1.2 kohm a side) and moves the output pole.
 - ibias: the gm tails and gate levels are mirrored from ibias, so its temperature coefficient moves them; the LO buffer tails follow vdd over the on-chip resistors instead.
-- Noise: the DSB noise figure estimate is 16.6 to 17.7 dB over the corners, above the 14 dB stretch figure; a low-noise amplifier ahead of the macro is expected.
+- Noise: the DSB noise figure estimate is 15.8 to 16.9 dB over the corners, above the 14 dB stretch figure; a low-noise amplifier ahead of the macro is expected.
 
 ## Views and runs
 
-Every figure above names its run. Transistor figures come from ngspice with mixer_core extracted from its layout (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads; model figures come from the real-number SystemVerilog model in model/, run in Icarus Verilog with terms probed on the same transistors at the same corner and seed.
+Every figure above names its run. Transistor figures come from ngspice with mixer_core extracted from its layout (capacitance only) and the other blocks as schematics with junction areas, with estimated wire loads on the nets between blocks in the benches of the whole macro; model figures come from the real-number SystemVerilog model in model/, run in Icarus Verilog with terms probed on the same transistors at the same corner and seed.
