@@ -3,7 +3,9 @@ CONFIG := signoff/mixer.toml
 CROSSINGS := crossings/crossings.toml
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-GDS := build/gds/mixer_core.gds
+# one script a drawn block, each writing build/gds/BLOCK.gds; primitives.py and plot.py draw no block
+BLOCKS := $(patsubst layout/%.py,%,$(filter-out layout/primitives.py layout/plot.py,$(wildcard layout/*.py)))
+GDS := $(patsubst %,build/gds/%.gds,$(BLOCKS))
 
 CROSSING_CORNERS := ss_cold_low_rc ss_hot_low_vdd ff_hot_low_vdd ff_hot_low_vdd_high_rc ff_cold_low_rc tt_high_rc tt_low_rc
 CROSSING_BENCHES := bias lo_phase top gain supply supply_tone cmfb
@@ -21,15 +23,25 @@ test: unit gds
 unit:
 	$(PYTHON) -m pytest -q tests
 
-gds:
-	$(LAYOUT_PYTHON) layout/mixer_core.py $(GDS)
+gds: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/primitives.py
+	$(LAYOUT_PYTHON) layout/$*.py $@
 
 plot: gds
-	GDS=$(GDS) $(LAYOUT_PYTHON) layout/plot.py
+	GDS=build/gds/mixer_core.gds $(LAYOUT_PYTHON) layout/plot.py
 
-# p/n table of the core's extraction from the last signoff run of signoff/mixer_core.toml
+# p/n tables of the drawn blocks' extractions from the last signoff run of each block's configuration;
+# every table is printed, and the target fails if any entry is over its limit
 pn-table:
-	$(PYTHON) scripts/pn_table.py build/signoff/mixer_core/netlists/mixer_core.spice
+	status=0; \
+	$(PYTHON) scripts/pn_table.py build/signoff/mixer_core/netlists/mixer_core.spice || status=1; \
+	$(PYTHON) scripts/pn_table.py build/signoff/lo_network/netlists/lo_network.spice \
+		--pairs i_lp,i_hp,q_lp,q_hp,p0,p45,p90,p135 --lo '^(p0|p90|i_)' \
+		--equal p0_p,p0_n,p45_p,p45_n,p90_p,p90_n,p135_p,p135_n --equal-limit 1 || status=1; \
+	$(PYTHON) scripts/pn_table.py build/signoff/lo_buffer/netlists/lo_buffer.spice \
+		--pairs gate1,stage1,source1,gate2,stage2,stage3,drive,out,in --lo '' || status=1; \
+	exit $$status
 
 signoff: $(SIGNOFF_RUNS)
 

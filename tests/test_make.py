@@ -6,9 +6,11 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-# what a recipe line runs that needs the drawn core's GDS
+# what a recipe line runs that needs the drawn blocks' GDS
 SIMULATES = re.compile(r"\bsignoff (sim|run)\b|\bngspice\b|scripts/offset_trim\.py|layout/plot\.py")
-BUILDS_GDS = re.compile(r"layout/mixer_core\.py")
+# every drawn block's script; primitives.py and plot.py draw no block
+BLOCKS = sorted(path.stem for path in (ROOT / "layout").glob("*.py") if path.stem not in ("primitives", "plot"))
+BUILDS_GDS = re.compile(r"layout/(\w+)\.py build/gds/\1\.gds")
 
 
 def readme_commands(text):
@@ -28,12 +30,13 @@ def readme_commands(text):
 
 
 def first_unbuilt_simulation(lines):
-    # the first line that simulates before the GDS has been built, or None
-    built = False
+    # the first line that simulates before every block's GDS has been built, or None
+    built = set()
     for line in lines:
-        if BUILDS_GDS.search(line):
-            built = True
-        elif SIMULATES.search(line) and not built:
+        match = BUILDS_GDS.search(line)
+        if match:
+            built.add(match.group(1))
+        elif SIMULATES.search(line) and not built.issuperset(BLOCKS):
             return line
     return None
 
@@ -75,10 +78,12 @@ def test_readme_command_builds_what_it_simulates(clone, target):
 
 
 def test_first_unbuilt_simulation():
-    gds = "/opt/eda/bin/python layout/mixer_core.py build/gds/mixer_core.gds"
+    gds = [f"/opt/eda/bin/python layout/{block}.py build/gds/{block}.gds" for block in BLOCKS]
     simulation = "signoff sim signoff/mixer.toml top --corner tt"
-    assert first_unbuilt_simulation([gds, simulation]) is None
-    assert first_unbuilt_simulation([simulation, gds]) == simulation
+    assert first_unbuilt_simulation(gds + [simulation]) is None
+    assert first_unbuilt_simulation([simulation] + gds) == simulation
+    # one block's gds is not enough while another block is drawn
+    assert first_unbuilt_simulation(gds[:1] + [simulation] + gds[1:]) == (simulation if len(gds) > 1 else None)
     assert first_unbuilt_simulation(["python3 scripts/offset_trim.py"]) == "python3 scripts/offset_trim.py"
     assert first_unbuilt_simulation(["python3 -m pytest -q tests"]) is None
 
