@@ -100,6 +100,15 @@ def coupling_rows(coupling, aggressors, victims, limit):
     return rows
 
 
+def group_rows(coupling, nets, limit):
+    # nets that must carry equal total capacitance: each against the group's smallest
+    totals = {net: total(coupling, net) for net in nets}
+    low = min(totals.values())
+    spread = max(totals.values()) - low
+    return [{"net": net, "total": value, "above": value - low, "over": spread > limit}
+            for net, value in totals.items()], spread
+
+
 def worst(rows, key):
     return max(rows, key=lambda row: abs(row[key])) if rows else None
 
@@ -112,15 +121,20 @@ def table(header, rows):
     return lines + [""]
 
 
-def report(coupling, pairs, aggressors, ground="vss", percent=2.0, limit=0.05):
+def report(coupling, pairs, aggressors, ground="vss", percent=2.0, limit=0.05, group=(), group_limit=1.0):
     matched = pair_rows(coupling, pairs, ground, percent)
     lo = coupling_rows(coupling, aggressors, [stem for stem in pairs if stem not in aggressors], limit)
     lines = table(["pair", "capacitance", "p (fF)", "n (fF)", "n - p (fF)", "mismatch (%)", f"within {percent:g}%"],
                   [[row["pair"], row["what"], f"{row['p']:.2f}", f"{row['n']:.2f}", f"{row['difference']:+.2f}",
                     f"{row['percent']:.1f}", "no" if row["over"] else "yes"] for row in matched])
-    lines += table(["LO net", "into pair", "to p (fF)", "to n (fF)", "n - p (fF)", f"within {limit:g} fF"],
-                   [[row["from"], row["into"], f"{row['p']:.3f}", f"{row['n']:.3f}", f"{row['difference']:+.3f}",
-                     "no" if row["over"] else "yes"] for row in lo])
+    if aggressors:
+        lines += table(["LO net", "into pair", "to p (fF)", "to n (fF)", "n - p (fF)", f"within {limit:g} fF"],
+                       [[row["from"], row["into"], f"{row['p']:.3f}", f"{row['n']:.3f}", f"{row['difference']:+.3f}",
+                         "no" if row["over"] else "yes"] for row in lo])
+    equal, spread = group_rows(coupling, group, group_limit) if group else ([], 0.0)
+    if equal:
+        lines += table(["net", "total (fF)", "above the smallest (fF)"],
+                       [[row["net"], f"{row['total']:.2f}", f"{row['above']:+.2f}"] for row in equal])
     pair_worst, lo_worst = worst(matched, "percent"), worst(lo, "difference")
     if pair_worst:
         lines.append(f"worst pair: {pair_worst['pair']} {pair_worst['what']}, {pair_worst['percent']:.1f}% "
@@ -128,8 +142,15 @@ def report(coupling, pairs, aggressors, ground="vss", percent=2.0, limit=0.05):
     if lo_worst:
         lines.append(f"worst LO coupling: {lo_worst['from']} into {lo_worst['into']}, "
                      f"{lo_worst['difference']:+.3f} fF")
-    over = [row for row in matched + lo if row["over"]]
-    lines.append(f"over the limits: {len(over)} of {len(matched) + len(lo)} entries")
+    if equal:
+        highest = max(equal, key=lambda row: row["total"])
+        lowest = min(equal, key=lambda row: row["total"])
+        lines.append(f"equal group: spread {spread:.2f} fF ({lowest['net']} {lowest['total']:.2f} to "
+                     f"{highest['net']} {highest['total']:.2f}), {'over' if spread > group_limit else 'within'} "
+                     f"{group_limit:g} fF")
+    over = [row for row in matched + lo if row["over"]] + ([equal[0]] if equal and equal[0]["over"] else [])
+    entries = len(matched) + len(lo) + (1 if equal else 0)
+    lines.append(f"over the limits: {len(over)} of {entries} entries")
     return lines, matched, lo, len(over)
 
 
@@ -137,10 +158,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="p/n capacitance table of an extracted netlist")
     parser.add_argument("netlist")
     parser.add_argument("--pairs", help="comma-separated stems; default every NAME_p with a NAME_n")
-    parser.add_argument("--lo", default="^lo", help="regular expression for the LO pairs' stems")
+    parser.add_argument("--lo", default="^lo", help="regular expression for the LO pairs' stems; empty where every "
+                        "pair carries the LO, which leaves the coupling table out")
     parser.add_argument("--ground", default="vss")
     parser.add_argument("--percent", type=float, default=2.0)
     parser.add_argument("--coupling", type=float, default=0.05, help="limit in fF")
+    parser.add_argument("--equal", help="comma-separated nets that must carry equal total capacitance")
+    parser.add_argument("--equal-limit", type=float, default=1.0,
+                        help="largest spread of the --equal nets' totals in fF")
     args = parser.parse_args(argv)
 
     coupling = read_netlist(args.netlist)
@@ -153,11 +178,19 @@ def main(argv=None):
         raise SystemExit(f"{args.netlist}: no net {', '.join(missing)}")
     if not pairs:
         raise SystemExit(f"{args.netlist}: no p/n pairs")
-    aggressors = [stem for stem in pairs if re.search(args.lo, stem)]
-    if not aggressors:
+    aggressors = [stem for stem in pairs if re.search(args.lo, stem)] if args.lo else []
+    if args.lo and not aggressors:
         raise SystemExit(f"{args.netlist}: no pair matches {args.lo}")
 
-    lines, _, _, over = report(coupling, pairs, aggressors, args.ground, args.percent, args.coupling)
+    group = args.equal.split(",") if args.equal else []
+    absent = [net for net in group if net not in nets]
+    if absent:
+        raise SystemExit(f"{args.netlist}: no net {', '.join(absent)}")
+    if len(group) == 1:
+        raise SystemExit(f"{args.netlist}: --equal needs two nets or more")
+
+    lines, _, _, over = report(coupling, pairs, aggressors, args.ground, args.percent, args.coupling,
+                               group, args.equal_limit)
     print("\n".join(lines))
     return 1 if over else 0
 

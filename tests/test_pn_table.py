@@ -130,3 +130,66 @@ def test_not_a_netlist_fails(tmp_path):
 def test_named_net_that_is_absent_fails(tmp_path, extra, message):
     with pytest.raises(SystemExit, match=message):
         pn_table.main([str(write_netlist(tmp_path, balanced())), *extra])
+
+
+def phases(p90_n="20e-15"):
+    # four phase nets of a network, each with 20 fF in all, beside the core's nets
+    return balanced() + [("p0_p", "vss", "14e-15"), ("p0_p", "p0_n", "6e-15"), ("p0_n", "vss", "14e-15"),
+                         ("p90_p", "vss", "14e-15"), ("p90_p", "p90_n", "6e-15"), ("p90_n", "vss", p90_n)]
+
+
+def test_equal_group_within_the_limit_passes(tmp_path, capsys):
+    status, out = run(write_netlist(tmp_path, phases("14.9e-15")), capsys,
+                      ["--pairs", "gm,lo0", "--equal", "p0_p,p0_n,p90_p,p90_n", "--equal-limit", "1"])
+    assert status == 0
+    assert "equal group: spread 0.90 fF (p0_p 20.00 to p90_n 20.90), within 1 fF" in out
+    assert "over the limits: 0 of" in out
+
+
+@pytest.mark.parametrize("p90_n, spread, low, high", [("15.2e-15", "1.20", "p0_p 20.00", "p90_n 21.20"),
+                                                      ("12.5e-15", "1.50", "p90_n 18.50", "p0_p 20.00")])
+def test_equal_group_over_the_limit_fails_either_way(tmp_path, capsys, p90_n, spread, low, high):
+    status, out = run(write_netlist(tmp_path, phases(p90_n)), capsys,
+                      ["--pairs", "gm,lo0", "--equal", "p0_p,p0_n,p90_p,p90_n", "--equal-limit", "1"])
+    assert status == 1
+    assert f"equal group: spread {spread} fF ({low}" in out
+    assert f"to {high}), over 1 fF" in out
+
+
+def test_equal_group_counts_once_and_totals_every_coupling(tmp_path):
+    coupling = pn_table.read_netlist(write_netlist(tmp_path, phases("15.2e-15")))
+    rows, spread = pn_table.group_rows(coupling, ["p0_p", "p0_n", "p90_p", "p90_n"], 1.0)
+    assert [row["total"] for row in rows] == pytest.approx([20.0, 20.0, 20.0, 21.2])
+    assert spread == pytest.approx(1.2)
+    assert all(row["over"] for row in rows)
+    lines, _, _, over = pn_table.report(coupling, ["gm"], ["lo0"], group=["p0_p", "p0_n", "p90_p", "p90_n"])
+    assert over == 1
+    assert lines[-1] == "over the limits: 1 of 5 entries"
+
+
+def test_no_group_keeps_the_old_report(tmp_path):
+    coupling = pn_table.read_netlist(write_netlist(tmp_path, phases()))
+    lines, _, _, over = pn_table.report(coupling, ["gm"], ["lo0"])
+    assert over == 0
+    assert not any(line.startswith("equal group") for line in lines)
+    assert lines[-1] == "over the limits: 0 of 4 entries"
+
+
+@pytest.mark.parametrize("group, message", [("p0_p,p45_p", "no net p45_p"), ("p0_p", "two nets or more")])
+def test_equal_group_of_absent_or_single_net_fails(tmp_path, group, message):
+    with pytest.raises(SystemExit, match=message):
+        pn_table.main([str(write_netlist(tmp_path, phases())), "--equal", group])
+
+
+def test_empty_lo_leaves_the_coupling_table_out(tmp_path, capsys):
+    # lo0_n couples 0.4 fF more into gm_p than into gm_n, which the coupling table would flag
+    path = write_netlist(tmp_path, [("gm_p", "vss", "50e-15"), ("gm_n", "vss", "50e-15"),
+                                    ("lo0_p", "vss", "5e-15"), ("lo0_n", "vss", "5e-15"),
+                                    ("lo0_p", "gm_p", "0.5e-15"), ("lo0_p", "gm_n", "0.5e-15"),
+                                    ("lo0_n", "gm_p", "0.7e-15"), ("lo0_n", "gm_n", "0.3e-15")])
+    status, out = run(path, capsys, ["--pairs", "gm,lo0", "--lo", ""])
+    assert status == 0
+    assert "LO net" not in out and "worst LO coupling" not in out
+    assert "over the limits: 0 of 4 entries" in out
+    status, out = run(path, capsys, ["--pairs", "gm,lo0"])
+    assert status == 1 and "LO net" in out
