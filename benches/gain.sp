@@ -43,7 +43,7 @@ set wr_vecnames
 set numdgt=12
 
 * rf 1.0 ghz
-tran 5p 250n 0 5p
+tran 10p 250n 0 10p
 let lo_frequency = flo
 let if_frequency = fif
 let rf_frequency = frf
@@ -54,7 +54,7 @@ wrdata gain_1g.txt v(rf_p) v(rf_n) v(bb_i_p) v(bb_i_n) v(bb_q_p) v(bb_q_n)
 alterparam flo=995e6
 alterparam frf=2.0e9
 reset
-tran 5p 250n 0 5p
+tran 10p 250n 0 10p
 let lo_frequency = flo
 let if_frequency = fif
 let rf_frequency = frf

@@ -38,27 +38,27 @@ set wr_vecnames
 set numdgt=12
 alterparam flo=500e6
 reset
-tran 5p 50n 0 5p
+tran 10p 50n 0 10p
 wrdata lo_phase_500e6.txt v(xdut.lo0_p) v(xdut.lo0_n) v(xdut.lo45_p) v(xdut.lo45_n) v(xdut.lo90_p) v(xdut.lo90_n) v(xdut.lo135_p) v(xdut.lo135_n)
 
 alterparam flo=600e6
 reset
-tran 5p 50n 0 5p
+tran 10p 50n 0 10p
 wrdata lo_phase_600e6.txt v(xdut.lo0_p) v(xdut.lo0_n) v(xdut.lo45_p) v(xdut.lo45_n) v(xdut.lo90_p) v(xdut.lo90_n) v(xdut.lo135_p) v(xdut.lo135_n)
 
 alterparam flo=700e6
 reset
-tran 5p 50n 0 5p
+tran 10p 50n 0 10p
 wrdata lo_phase_700e6.txt v(xdut.lo0_p) v(xdut.lo0_n) v(xdut.lo45_p) v(xdut.lo45_n) v(xdut.lo90_p) v(xdut.lo90_n) v(xdut.lo135_p) v(xdut.lo135_n)
 
 alterparam flo=850e6
 reset
-tran 5p 50n 0 5p
+tran 10p 50n 0 10p
 wrdata lo_phase_850e6.txt v(xdut.lo0_p) v(xdut.lo0_n) v(xdut.lo45_p) v(xdut.lo45_n) v(xdut.lo90_p) v(xdut.lo90_n) v(xdut.lo135_p) v(xdut.lo135_n)
 
 alterparam flo=1000e6
 reset
-tran 5p 50n 0 5p
+tran 10p 50n 0 10p
 wrdata lo_phase_1000e6.txt v(xdut.lo0_p) v(xdut.lo0_n) v(xdut.lo45_p) v(xdut.lo45_n) v(xdut.lo90_p) v(xdut.lo90_n) v(xdut.lo135_p) v(xdut.lo135_n)
 .endc
 .end

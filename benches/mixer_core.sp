@@ -62,7 +62,7 @@ cfilter_qn bb_q_n 0 1p
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran 5p 250n 0 5p
+tran 10p 250n 0 10p
 let lo_frequency = flo
 let if_frequency = fif
 let rf_frequency = frf

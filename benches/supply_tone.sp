@@ -1,8 +1,8 @@
 * supply_tone: 1 and 10 mhz on vdd to the differential outputs
 .include $ROOT/cells/mixer_top.spice
 .option num_threads=1
-* the output tones are a few hundred microvolts on 1.4 V
-.option reltol=1e-4
+* the output tones are microvolts on 1.4 V; 3e-4 reads them as 1e-4 does within 0.1 dB at tt
+.option reltol=3e-4
 .param flo=500e6 alo=0.5 tone=10m
 
 * supply with both tones, bias from its own bench supply

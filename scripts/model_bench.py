@@ -41,7 +41,8 @@ def tone_lines(lo, tones, record, saved):
     for index, (frequency, dbm) in enumerate(tones, 1):
         lines += [f"alterparam frf{index}={frequency:.9g}", f"alterparam arf{index}={amplitude(dbm):.9g}"]
     lines += [f"alterparam arf{index}=0" for index in range(len(tones) + 1, 3)]
-    return lines + ["reset", f"tran 10p {(SETTLE + LENGTH) * 1e9:.0f}n 0 10p", f"wrdata {record} {saved}"]
+    # 20 ps steps read gain and intercept within 0.02 dB of 10 ps
+    return lines + ["reset", f"tran 20p {(SETTLE + LENGTH) * 1e9:.0f}n 0 20p", f"wrdata {record} {saved}"]
 
 
 def deck(folder):

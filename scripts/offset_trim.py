@@ -1,11 +1,15 @@
 """Offset trim test: a deliberate offset on the I channel's lower-level buffer must move the
 transistor search's code and the model's optimum for I by the same step, and leave Q alone.
 
-Each case in tests/cases/offset_*.patch is applied to a copy of the tracked files; the trim bench
-then runs on the copy and on the tree itself at tt, mismatch off, 27 C and 1.8 V, all side by side.
+Each case in tests/cases/offset_*.patch is applied to a copy of the tracked files and of the drawn
+blocks' GDS, and make gds redraws any block whose script the case edits, because a drawn block is
+simulated from its extraction. The trim bench's search then runs on the copy and on the tree itself
+at tt, mismatch off, 27 C and 1.8 V, all side by side; the record of the rejection is not run,
+since only the codes are compared.
 A case that fails is a miss: it is printed, and it fails this test unless signoff/pending lists it
 under offset_trim_CASE, CASE being the patch's name after offset_. A run that cannot be read fails.
 """
+import os
 import re
 import shutil
 import subprocess
@@ -16,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/mixer.toml"
 CORNER = "tt"
 FIGURES = ("code_i", "model_code_i", "code_q", "model_code_q")
-GDS = Path("build/gds/mixer_core.gds")
+GDS = Path("build/gds")
 
 
 def copy_tree(destination):
@@ -27,8 +31,13 @@ def copy_tree(destination):
         target = destination / name
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(ROOT / name, target)
-    (destination / GDS).parent.mkdir(parents=True, exist_ok=True)
-    shutil.copy2(ROOT / GDS, destination / GDS)
+    shutil.copytree(ROOT / GDS, destination / GDS)
+
+
+def redraw(tree):
+    result = subprocess.run(["make", "gds"], cwd=tree, capture_output=True, text=True)
+    if result.returncode:
+        raise SystemExit(f"{tree}: make gds failed:\n{result.stdout}{result.stderr}")
 
 
 def apply_patch(tree, patch):
@@ -40,7 +49,8 @@ def apply_patch(tree, patch):
 
 def start(tree, out, log):
     command = ["signoff", "sim", CONFIG, "trim", "--corner", CORNER, "--samples", "0", "--out", str(out)]
-    return subprocess.Popen(command, cwd=tree, stdout=log, stderr=subprocess.STDOUT)
+    environment = dict(os.environ, TRIM_SEARCH_ONLY="1")
+    return subprocess.Popen(command, cwd=tree, stdout=log, stderr=subprocess.STDOUT, env=environment)
 
 
 def command_log(out):
@@ -111,14 +121,17 @@ def main():
     cases = sorted((ROOT / "tests" / "cases").glob("offset_*.patch"))
     if not cases:
         raise SystemExit("no offset case in tests/cases")
-    if not (ROOT / GDS).is_file():
-        raise SystemExit(f"{GDS} is missing: make gds first")
+    blocks = sorted(path.stem for path in (ROOT / "layout").glob("*.py") if path.stem not in ("primitives", "plot"))
+    missing = [block for block in blocks if not (ROOT / GDS / f"{block}.gds").is_file()]
+    if missing:
+        raise SystemExit(f"no GDS for {', '.join(missing)} in {GDS}: make gds first")
 
     runs = {"base": (ROOT, folder / "base")}
     for patch in cases:
         tree = folder / patch.stem / "tree"
         copy_tree(tree)
         apply_patch(tree, patch)
+        redraw(tree)
         runs[patch.stem] = (tree, folder / patch.stem / "run")
 
     processes = {}

@@ -92,14 +92,15 @@ def test_pending_key():
 
 
 def test_cases_apply(tmp_path):
-    # every case applies to a copy of the tracked cells and says that it is a deliberate test bug
+    # every case applies to a copy of the tracked cells, the buffer's layout script and the benches'
+    # cell list, and says that it is a deliberate test bug
     root = Path(__file__).resolve().parents[1]
     cases = sorted((root / "tests" / "cases").glob("offset_*.patch"))
     assert cases
     for patch in cases:
         assert patch.read_text().startswith("deliberate test bug")
         tree = tmp_path / patch.stem
-        for cell in ("lo_buffer", "mixer_top"):
-            (tree / "cells").mkdir(parents=True, exist_ok=True)
-            (tree / "cells" / f"{cell}.spice").write_text((root / "cells" / f"{cell}.spice").read_text())
+        for name in ("cells/lo_buffer.spice", "cells/mixer_top.spice", "layout/lo_buffer.py", "benches/mixer.benches.toml"):
+            (tree / name).parent.mkdir(parents=True, exist_ok=True)
+            (tree / name).write_text((root / name).read_text())
         offset_trim.apply_patch(tree, patch)
