@@ -226,7 +226,7 @@ The signed-off macro was reviewed by simulation and by reading: a whole CI run f
      - high
      - The LO path, where the duty-cycle errors that set LO rejection arise, is a schematic with no wire loads on its internal nodes, and only the core is drawn, so the macro cannot be placed.
      - Draw lo_network and lo_buffer, then the whole macro with pins on its edge.
-     - Not covered yet: lo_network_layout, lo_buffer_layout and mixer_top_layout stand in the pending list until the blocks are drawn, each with its own configuration and the LO rows on the extracted LO path.
+     - lo_network and lo_buffer are drawn (layout/lo_network.py, layout/lo_buffer.py), each passes its own configuration (signoff/lo_network.toml, signoff/lo_buffer.toml: DRC, LVS, extraction and one row of the block alone), and the sign-off of the whole macro takes every LO row on their extractions with the extracted core. The drawn LO path's wiring leaves lo_edge_time missed at every corner (listed in the pending list, LO edge at the quad gates on the drawn LO path). bias_mirror, cm_feedback and the whole macro are not drawn yet (mixer_top_layout in the pending list).
 
 Review of the change: the drawn LO path and the whole macro
 -----------------------------------------------------------
@@ -246,7 +246,7 @@ The Layout, Views and Integration figures sections of the architecture and its C
      - high
      - Two planted circuit faults and the offset trim test's stage-two cases patch the schematics of cm_feedback and lo_buffer. Once those blocks are simulated from their extraction the patches no longer reach the simulation.
      - A patch on a drawn block also edits its layout script and rebuilds the GDS, or the slip moves to a net of mixer_top.
-     - Not covered yet: both blocks are still schematics, so the patches reach the simulation today. The faults check and the offset trim test on the drawn blocks, when they are drawn.
+     - The offset trim test's two stage-two cases now make xbuf0 a drawn copy of the buffer, lo_buffer_leak, with the leak resistor from stage2_p to a leak pin in its own schematic and layout script, and the test copies every block's GDS and runs make gds in each copy, so the extracted copy carries the leak and the other three buffers stay as drawn. A first form of the cases drew the leak into layout/lo_buffer.py itself, so every buffer carried it with its pin open, and in the CI run of commit 838c7fa that moved Q by one code in both cases; on the first drawing (make offset-trim on commit 2dd39c4) it had moved I by -3 and -7 with Q still. The cm_feedback fault still patches a schematic, which reaches the simulation while cm_feedback is not drawn.
    * - F2
      - high
      - The whole macro's LVS fails while cells/mixer_top.spice holds its 22 estimated wire-load capacitors, which cannot be drawn.
@@ -256,12 +256,12 @@ The Layout, Views and Integration figures sections of the architecture and its C
      - high
      - About 400 of CI's 407 core-minutes are whole-macro runs, so an extracted LO path a third more costly takes CI to about 63 minutes, over the 60-minute bound here.
      - The drawn blocks' cost is paid for by savings in the benches, the configurations run side by side, and the time-outs follow the new measured runs.
-     - Not covered yet: the README's bench table and CI's time on a fresh clone, once the LO path is drawn.
+     - Partly covered. The benches step coarser where a comparison at tt or ss_cold showed the same figures (trim and model at 20 ps, top, gain, lo_phase and the core's bench at 10 ps, supply at 40 ps, the supply tone at reltol 3e-4), the offset trim test runs the search alone (2.9 minutes for its four runs against 9.8), all configurations run side by side, and the time-outs follow the runs measured so far (the README's bench table). CI's time on a fresh clone with the drawn LO path is not known: the CI run of commit 10e0b35 shared the machine with a stopped earlier run for its first 38 minutes, and its trim stage alone took about 40 minutes. The 60-minute bound is not shown to hold.
    * - F4
      - medium
      - mixer_core brought all sixteen signal ports out of one edge, so with the buffers on that edge the baseband, tail and bleed nets would run past the buffer row, and a network leaving in phase order must cross one LO pair over another.
      - The core's LO ports leave on one edge in the order 90, 0, 45, 135 and its baseband, tail and bleed ports on the opposite edge; the network's phases leave chain by chain in the same order.
-     - The core's half is built: its LO ports leave across the top edge in the order 90, 0, 45, 135 and its baseband, tail and bleed ports across the bottom (layout/mixer_core.py, signoff run signoff/mixer_core.toml). The network's side, the p/n tables of the drawn LO blocks and the whole macro's LVS are not covered yet.
+     - The core's LO ports leave across the top edge in the order 90, 0, 45, 135 and its baseband, tail and bleed ports across the bottom (layout/mixer_core.py). The network's eight phases leave across its top edge in the order p90_n p90_p p0_n p0_p p45_p p45_n p135_p p135_n, chain by chain with the I side mirrored, and each buffer takes its LO pair on the bottom edge and gives it out on the top, so no LO pair crosses another through the buffer row (layout/lo_network.py, layout/lo_buffer.py, signoff run on each block's configuration). The p/n tables of the three drawn blocks are in doc/ (make pn-table). The whole macro's LVS is not covered yet, because the macro is not drawn.
    * - F5
      - medium
      - The bias bench reads 47 device operating points of bias_mirror by instance name, which an extracted bias_mirror renumbers.

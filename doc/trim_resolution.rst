@@ -30,3 +30,11 @@ The schematic run and the first extracted run below are from commit e815928, sid
 The bench's resolution is 66.7 dB, its worst figure on the schematic core, above the 60 dB it must show. The lower buffers' duty-cycle errors there were 0.003% at 500 MHz and 0.007% at 1 GHz, and 0.006% to 0.008% at 500 MHz and 0.011% to 0.018% at 1 GHz over the four phases in the run on the symmetric layout.
 
 The symmetric layout leaves a systematic residual of 58.9 dB at 1 GHz, 24 dB above the 35 dB stretch figure, so it moves a trimmed figure near 35 dB by at most about 0.5 dB. It is still 8 dB below the bench's floor. Its extraction has every p/n pair within 2% and every LO coupling into a signal pair within 0.05 fF (p/n capacitance of the extracted mixer_core, Symmetric layout), so what is left is not in those figures. The largest difference that remains is between an LO p net and its own n net on the same signal net, about 0.5 fF on every level. The first layout (commit 2433ab1) left 43.4 dB here and the shielded layout 54.2 dB; Unequal LO wiring in the first mixer_core layout gives their causes and the fixes.
+
+Drawn LO path
+-------------
+
+The trim bench now steps at 20 ps in place of 10 ps, which saves a third of its time. The schematic half of ``make trim-resolution`` (``signoff sim signoff/mixer.toml trim --corner tt --samples 0 --schematic``, commit 2dd39c4, every block as its schematic) gives 80.8 and 67.5 dB at 500 MHz and 74.7 and 67.2 dB at 1 GHz (I and Q), code 8 on both, so the bench's floor is 67.2 dB at the coarser step, above the 60 dB it must show. At tt with mismatch off and the symmetric extracted core, the step alone moved the drawn core's residual from 58.9 to 59.2 dB at 1 GHz and from 60.4 to 60.4 dB at 500 MHz (the same command without ``--schematic`` at 10 and 20 ps on commit 76a1da3).
+
+With lo_network and the first drawing of lo_buffer extracted as well (the same command on the tree of commit 96200ba with the buffer's layout key in place), the residual falls to 54.4 dB at 500 MHz and 46.9 dB at 1 GHz, 12 dB above the 35 dB stretch figure at 1 GHz. The four buffers there show duty-cycle errors of 0.05 to 0.06% at 500 MHz and 0.09 to 0.12% at 1 GHz at code 8, all of one sign, ten times the symmetric core's, and a step of 2.0% from code 4 to code 12 at 1 GHz against 1.2%. The first drawing's wiring took the buffers' second stage out of limiting (Less LO at the second stage of the extracted lo_buffer). The extracted half was not run on the second drawing of the buffer (commit 0ffc47d).
+

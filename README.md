@@ -1,6 +1,6 @@
 # midband-subharmonic-mixer
 
-A SKY130 hard macro that converts 1 to 2 GHz directly to I/Q baseband. It is a stacked two-level sub-harmonic mixer driven in half-quadrature from an LO of 500 MHz to 1 GHz, so an LO tone that leaks into the RF port lands at the LO frequency rather than at DC. The lower-level LO buffers carry a 4-bit threshold trim, set in production for LO rejection. The circuit is hand-written SPICE on nfet_01v8_lvt, pfet_01v8, res_high_po and cap_mim_m3_1, and runs from 1.71 to 1.89 V over -40 to 105 C. The core (both transconductors, the four quads and their loads) is drawn by a klayout.db script, and every figure of the core below comes from its extracted layout.
+A SKY130 hard macro that converts 1 to 2 GHz directly to I/Q baseband. It is a stacked two-level sub-harmonic mixer driven in half-quadrature from an LO of 500 MHz to 1 GHz, so an LO tone that leaks into the RF port lands at the LO frequency rather than at DC. The lower-level LO buffers carry a 4-bit threshold trim, set in production for LO rejection. The circuit is hand-written SPICE on nfet_01v8_lvt, pfet_01v8, res_high_po and cap_mim_m3_1, and runs from 1.71 to 1.89 V over -40 to 105 C. The core (both transconductors, the four quads and their loads), the LO phase network and the LO buffer are drawn by klayout.db scripts, and every transistor figure below takes them from their extracted layouts. The bias mirror, the common-mode loops and the whole macro's floorplan are not drawn yet.
 
 ```
             lo_p/lo_n                               ibias
@@ -29,10 +29,10 @@ PMOS bleeds carry about 60% of each transconductor's tail into its drains, so th
 | switch_quad | cells/switch_quad.spice | four nfet_01v8_lvt switches, used for both levels |
 | mixer_core | cells/mixer_core.spice, layout/mixer_core.py | both gm_stage, four switch_quad, 1.2 kohm res_high_po loads, 0.5 pF output capacitors |
 | cm_feedback | cells/cm_feedback.spice | output sense divider, 0.2 vdd target from matched units, PMOS error pair, NMOS sink on the bleed master |
-| lo_network | cells/lo_network.spice | two RC-CR splits, each followed by a polyphase stage, giving four differential phases 45 degrees apart |
-| lo_buffer | cells/lo_buffer.spice | four stages with res_high_po loads, the first degenerated and AC-coupled to the second, 4-bit binary trim DAC on the second pair, two fast stages that limit at 1 GHz, AC-coupled output at the quad gate level |
+| lo_network | cells/lo_network.spice, layout/lo_network.py | two RC-CR splits, each followed by a polyphase stage, giving four differential phases 45 degrees apart |
+| lo_buffer | cells/lo_buffer.spice, layout/lo_buffer.py | four stages with res_high_po loads, the first degenerated and AC-coupled to the second, 4-bit binary trim DAC on the second pair, two fast stages that limit at 1 GHz, AC-coupled output at the quad gate level |
 | bias_mirror | cells/bias_mirror.spice | mirrors from ibias, replicas for the gate levels (the lower one through a gm device at its own density), a vdd-over-R reference for the buffer tails |
-| mixer_top | cells/mixer_top.spice | the blocks wired, with estimated wire loads outside the core |
+| mixer_top | cells/mixer_top.spice | the blocks wired, with estimated wire loads on the nets between blocks |
 | model | model/mixer_model.sv, model/mixer_model_tb.sv | real-number SystemVerilog model of the macro and its Icarus bench |
 
 The macro has no logic. The trim word is a static pin word, buffered by inverters on the macro's own supply, so there is no logic bench, reset test or flow.
@@ -65,9 +65,26 @@ The port table, with each pin's level, impedance and drive, is in the datasheet'
 
 mixer_core measures 124.6 um by 255.5 um (31,828 um2). The Q channel is drawn once and the I channel is its mirror. The gm units are in ABBA BAAB order with dummies, the tail and bleed halves are interleaved around their diodes, and each quad is two islands of eight fingers, the second the first mirrored with its input and output nets swapped, so both outputs of every quad carry the same diffusion and wiring. The coupling capacitors and the output capacitors are stacked in mirrored pairs, the coupling capacitors with their bottom plates on rf. Each net runs on its own m3 track with a vss shield track between every pair of tracks, both tracks of every pair span the same extent, every bus lies between two vss buses, and every guard ring is strapped on m1 on all four sides. The extraction matches p against n within 2% on every pair and each LO coupling into a signal pair within 0.05 fF (doc/mixer_core_pn_table.rst, printed by scripts/pn_table.py, `make pn-table`). The LO ports leave across the top edge in the order 90, 0, 45, 135, the baseband, tail and bleed ports across the bottom edge, and rf, vg_gm, vdd and vss are on m2 on the vertical centre line. doc/failures/mixer_core_lo_asymmetry.rst gives the LO rejection that each step of this symmetry is worth. `make gds` writes build/gds/mixer_core.gds, and `make plot` makes the picture above from it.
 
+lo_network measures 213.9 um by 60.7 um (12,993 um2). The Q chain is on the right and the I chain is its mirror. Each chain's RC-CR row and its polyphase row are each one array, mirrored about the row's middle with p and n swapped, between bands of m2 buses with vss shields, and a tap ring strapped on m1 surrounds the block. The eight phases leave across the top edge in the order p90_n, p90_p, p0_n, p0_p, p45_p, p45_n, p135_p, p135_n, facing the buffer row and through it the core's LO ports, and in_p, in_n and vss leave across the bottom edge. The eight phase nodes carry 25.87 to 26.77 fF (a spread of 0.89 fF against the 1 fF allowed) and every p/n pair matches within 0.7% (doc/lo_network_pn_table.rst).
+
+lo_buffer is drawn once and placed four times. It measures 99.6 um by 215.7 um (21,493 um2, above the architecture's area budget of 0.012 mm2). Its stages follow each other up the block so that the signal tracks stay short, each pair in ABBA with dummies, the trim units in one common-centroid row with dummies, the trim switches in two mirrored rows beside the third pair and the inverters away from the pairs. The coupling capacitors and bias resistors are mirrored pairs. out_p and out_n leave across the top edge, and the LO inputs, supplies, ibias, vgate and the trim bits across the bottom. Its extraction matches stage two within 0.1% in total and 2.9% to vss, and four pairs have one entry between 2.4% and 3.8% (doc/lo_buffer_pn_table.rst). Its wiring still slows the LO edge at the quad gates beyond the project's 150 ps (doc/failures/lo_edge_drawn_buffer.rst).
+
 ## Results
 
 The reference manual, with ports, operating conditions, every row's minimum, typical and maximum at the sign-off corners with its view, the supply current at each corner and crossing, curves, the trim procedure and integration notes, is doc/datasheet.md.
+
+The figures of the drawn LO path come first. The trim rows are from the CI run of commit 10e0b35 on a fresh clone (.ci/run with an empty HOME, nine runs, extracted core, lo_network and lo_buffer), the LO phase and edge rows from `signoff sim signoff/mixer.toml lo_phase --corner tt,ss_cold,ff_hot --samples 3` on the same layouts (commit 838c7fa), and the whole-macro gain at tt from the same CI run. That CI run had not finished when these figures were written, so the rows it had not reached yet are given in the second table, on the LO path as schematics.
+
+| figure | limit | worst on the drawn LO path | where |
+|---|---|---|---|
+| LO rejection after trim, LO 500 MHz | at least 26 dB | 39.3 dB | ss_cold, sample 3 |
+| LO rejection after trim, LO 1 GHz | at least 26 dB, stretch 35 dB | 37.6 dB | ss_cold, sample 3 |
+| LO rejection at code 8, LO 500 MHz and 1 GHz | printed | 40.0 and 36.5 dB | ss_cold, samples 3 and 1 |
+| trim code against the model's optimum | at most 1 code | 1 code | tt, ss_cold and ff_hot |
+| LO phase error, without and with mismatch | at most 4 deg | 3.35 and 3.64 deg | ff_hot |
+| LO edge at the quad gates, LO 1 GHz | at most 150 ps | 196.4 ps, missed and listed (167.7 ps at ff_hot, 179.9 ps at tt) | ss_cold |
+| conversion gain, whole macro, RF 1.5 GHz | at least 5 dB | 10.9 dB at tt | tt |
+| stack margin over vdsat | at least 0 mV | 157.2 mV at tt | tt |
 
 Every figure below comes from the CI run of commit 2d2d6b5 on a fresh clone (.ci/run with an empty HOME), where both configurations ended SIGNOFF PASS. The transistor rows simulate mixer_core as its extracted layout (capacitance only) and lo_network, lo_buffer, bias_mirror and cm_feedback as schematics with junction areas, with estimated wire loads on the nets between blocks; the model rows come from the real-number model with terms taken in the same runs. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high R and C) and ff_hot (ff, 1.89 V, 105 C, low R and C). Rows with mismatch use three fixed-seed samples at each corner, and the worst is given. The trim code is searched at 27 C and 1.8 V on each corner's process, passives and seed, and the rejection is recorded at the corner's own temperature and supply.
 
@@ -101,9 +118,10 @@ The runs outside CI are recorded in doc/: the crossings of the specification's r
 
 ```
 make top              # the whole macro downconverting 1.5 GHz at tt and its three mismatch samples
-make gds              # the drawn core, build/gds/mixer_core.gds
-make test             # unit tests, the core's GDS, then signoff run on each configuration in signoff/ beside the offset trim test
-make offset-trim      # the offset trim test alone (about 8 minutes, three trim runs side by side)
+make gds              # every drawn block, build/gds/BLOCK.gds from layout/BLOCK.py
+make pn-table         # the p/n capacitance tables of the drawn blocks' last extractions
+make test             # unit tests, the GDS, then signoff run on each configuration in signoff/ beside the offset trim test
+make offset-trim      # the offset trim test alone (about 7 minutes, four trim searches side by side)
 make crossings        # each block's shortest bench at the crossings of the ranges (about 40 minutes)
 make mismatch         # the trim rows with 30 samples at ss_cold
 make trim             # the trim search on transistors and on the model at each corner, written to doc/trim.rst
@@ -117,22 +135,26 @@ The benches are plain ngspice decks in benches/, with their measurement in scrip
 
 ## Sign-off
 
-The project is judged by `signoff`, a sign-off command installed on the machine (`signoff help`), which the project needs and does not contain. `signoff run signoff/mixer.toml` simulates every bench at the corners of the specification, with fixed-seed mismatch where a row asks for it, and holds each figure to the limits in signoff/mixer.limits.toml, an unchanged copy of the locked limits. mixer_core is simulated there as its extracted layout (parasitics = "c"). `signoff run signoff/mixer_core.toml` checks the drawn core alone: Magic and KLayout DRC, netgen LVS, extraction and one row on the core's own gain. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. While a row of the specification is still open the verdict is SIGNOFF OPEN; signoff/pending lists each open item, the specification's and the project's own, with its reason. CI (.ci/run) installs what it needs, prints that list and runs `make test`.
+The project is judged by `signoff`, a sign-off command installed on the machine (`signoff help`), which the project needs and does not contain. `signoff run signoff/mixer.toml` simulates every bench at the corners of the specification, with fixed-seed mismatch where a row asks for it, and holds each figure to the limits in signoff/mixer.limits.toml, an unchanged copy of the locked limits. mixer_core, lo_network and lo_buffer are simulated there as their extracted layouts (parasitics = "c"), bias_mirror and cm_feedback as schematics. Each drawn block also has a configuration of its own, which checks it alone with Magic and KLayout DRC, netgen LVS, extraction and one row on a figure of that block: signoff/mixer_core.toml (the core's gain at RF 2 GHz), signoff/lo_network.toml (the phase error from 45 degrees at LO 500 MHz to 1 GHz into four buffer inputs) and signoff/lo_buffer.toml (the duty-cycle error at code 8, LO 1 GHz, into one quad's gates). The core's and the network's configurations each hold a planted layout slip that LVS must catch (an open coupling plate, a polyphase plate drawn on the wrong node). The last line of each run is the verdict, and only SIGNOFF PASS is signed off. While a row of the specification is still open the verdict is SIGNOFF OPEN; signoff/pending lists each open item, the specification's and the project's own, with its reason. CI (.ci/run) installs what it needs, prints that list and runs `make test`.
 
-`make test` starts both configurations and the offset trim test together. Each bench's slowest run in the CI run of commit 2d2d6b5 on a fresh clone (.ci/run with an empty HOME), from its first file to its last, with up to fifteen runs side by side on this otherwise idle eight-core machine, and the time-out that the configuration gives it (at least 2.5 times the slowest run, set after that run):
+`make test` starts the four configurations and the offset trim test together. To pay for the extracted LO path, the benches step coarser where that was shown to leave their figures in place: trim at 20 ps (the mismatch-off rejection within 0.4 dB of 10 ps), the model bench at 20 ps (gain and intercept within 0.02 dB), top, gain, lo_phase and the core's bench at 10 ps (within 0.01 dB and 1 ps of 5 ps), supply at 40 ps (the same current and levels as 20 ps) and the supply tone at reltol 3e-4 (within 0.1 dB of 1e-4 on its worst figures), each compared at tt or ss_cold with `signoff sim` on commit 76a1da3 and taking 0.5 to 0.8 of the time. The offset trim test runs the trim search alone, because it compares codes only. Its four runs took 2.9 minutes side by side with the LO path as schematics (commit 08cc262) against 9.8 minutes before.
+
+Each bench's slowest run, from its first file to its last, and its time-out:
 
 | bench | runs | slowest run | minutes |
 |---|---|---|---|
-| trim | 9, and 4 in the offset trim test | 20.1 min, 19.5 min in the offset trim test | 55 |
-| supply_tone | 9 | 15.0 min | 40 |
-| model | 3, and 3 for the planted fault | 9.2 min, 10.1 min with the fault | 45 |
-| gain | 3 | 7.6 min | 20 |
-| top | 12 | 7.4 min | 20 |
-| lo_phase | 12 | 5.1 min | 15 |
-| supply | 3, and 3 for the planted fault | 7.5 min, 7.5 min with the fault | 25 |
+| trim | 9, and 4 searches in the offset trim test | 26.9 min (CI run of commit 838c7fa); 43.5 min in the CI run of commit 10e0b35, on a loaded machine | 70 |
+| supply_tone | 9 | 27.0 min (CI run of commit 10e0b35), 15.0 min with the LO path as schematics | 70 |
+| model | 3, and 3 for the planted fault | not measured on the drawn LO path; 10.1 min with it as schematics | 45 |
+| gain | 3 | 15.2 min (CI run of commit 10e0b35) | 40 |
+| top | 12 | 8.8 min (CI run of commit 10e0b35) | 30 |
+| lo_phase | 12 | 6.8 min (CI run of commit 10e0b35) | 30 |
+| supply | 3, and 3 for the planted fault | not measured on the drawn LO path; 7.5 min at 20 ps with it as schematics | 30 |
 | cmfb, bias, noise | 3 each | under 0.5 min | default |
 | mixer_core (its own configuration) | 3 | 5.2 min | 15 |
+| lo_network (its own configuration) | 3 | 0.1 min | 1 |
+| lo_buffer (its own configuration) | 3 | 12.7 min (CI run of commit 10e0b35), 6.5 min (CI run of commit 838c7fa) | 35 |
 
-That CI run took 4497 s (75.0 minutes) in all, over the 60 minutes that should bound CI on this machine, and the 30-minute aim is not met. The machine of this run is slower than the one of the earlier records: one lo_phase run at tt without mismatch took 4.4 minutes alone on the shielded core of commit 8661c43, against 2.8 minutes for the slowest lo_phase run of the CI run of commit 99f2ac7 (48.7 minutes in all), and 4.6 minutes on the symmetric core, so the symmetric core costs about 5% of a run and most of the growth comes from the slower machine, with the offset trim test's fourth run adding the rest. Both configurations ended SIGNOFF PASS: every binding row and every project row is met at every corner, and the three planted faults are caught (the swapped common-mode inputs by power_up_common_mode_low, the long target unit by iip3_rf_2g at tt and ss_cold, -11.06 and -12.04 dBm from the model and on the transistors alike, while at ff_hot both read -9.39 dBm, and the open coupling plate by LVS). Three stretch rows are missed and listed in signoff/pending (the noise figure estimate, lor_trimmed_1g_stretch at ss_cold sample 2 and supply_current_corners at ff_hot), with the offset trim test's two listed misses, the LO edge at two crossings and the blocks not drawn yet.
+CI's time on the drawn LO path is not known. The CI run of commit 838c7fa failed in the offset trim test (its stage-two leak was then drawn into every buffer and moved Q by a code) and was stopped, and part of it kept running beside the CI run of commit 10e0b35 for that run's first 38 minutes at a load near 16 on eight cores, so neither gives CI's time here. The trim stage alone took about 40 minutes of the second run. The last complete CI run, on the LO path as schematics (commit 2d2d6b5), took 75.0 minutes here, over the 60 minutes that should bound CI on this machine.
 
 Tools: ngspice, Icarus Verilog (iverilog -g2012, for the model), Magic, netgen, KLayout with its Python module, Python 3 with NumPy and pytest, GNU make and signoff. The datasheet plots use matplotlib, which CI does not need.

@@ -121,7 +121,7 @@ Output spectrum of the I and Q outputs with two tones at 2.005 and 2.010 GHz, -2
 
 ![output spectrum](output_spectrum.png)
 
-Layout of mixer_core, 124.6 um by 255.5 um (31,828 um2), from build/gds/mixer_core.gds (`make plot`). The LO ports leave across the top edge in the order 90, 0, 45, 135, and the baseband, tail and bleed ports across the bottom.
+Layout of mixer_core, 124.6 um by 255.5 um (31,828 um2), from build/gds/mixer_core.gds (`make plot`). The LO ports leave across the top edge in the order 90, 0, 45, 135, and the baseband, tail and bleed ports across the bottom. lo_network measures 213.9 um by 60.7 um (12,993 um2), its eight phases leaving across its top edge in the order p90_n, p90_p, p0_n, p0_p, p45_p, p45_n, p135_p, p135_n, and lo_buffer 99.6 um by 215.7 um (21,493 um2), its LO input and output on opposite edges (build/gds/lo_network.gds and build/gds/lo_buffer.gds, `make gds`). The three drawn blocks take 130,793 um2 with four buffers, against the 0.093 mm2 that the architecture's area budget gives them; bias_mirror, cm_feedback and the floorplan are not drawn yet, so the macro's area is not known.
 
 ![mixer_core layout](mixer_core_layout.png)
 
@@ -152,4 +152,4 @@ No sequencing is needed. The supply may ramp with ibias present or arriving late
 
 ## Views and runs
 
-Every figure above names its run. Transistor figures come from ngspice with mixer_core extracted from its layout (capacitance only) and the other blocks as schematics with junction areas, with estimated wire loads on the nets between blocks in the benches of the whole macro; model figures come from the real-number SystemVerilog model in model/, run in Icarus Verilog with terms probed on the same transistors at the same corner and seed.
+Every figure above names its run. Transistor figures come from ngspice with mixer_core, lo_network and lo_buffer extracted from their layouts (capacitance only) and bias_mirror and cm_feedback as schematics with junction areas, with estimated wire loads on the nets between blocks in the benches of the whole macro; model figures come from the real-number SystemVerilog model in model/, run in Icarus Verilog with terms probed on the same transistors at the same corner and seed.
