@@ -1,6 +1,7 @@
 * gain: conversion gain at rf 1.0 and 2.0 ghz
 .include $ROOT/cells/mixer_top.spice
 .option num_threads=1
+.option klu
 .param flo=505e6 frf=1.0e9 fif={abs(frf-2*flo)}
 .param arf=14.142m alo=0.5
 .csparam flo={flo}
@@ -43,7 +44,7 @@ set wr_vecnames
 set numdgt=12
 
 * rf 1.0 ghz
-tran 10p 250n 0 10p
+tran 20p 250n 0 20p
 let lo_frequency = flo
 let if_frequency = fif
 let rf_frequency = frf
@@ -54,7 +55,7 @@ wrdata gain_1g.txt v(rf_p) v(rf_n) v(bb_i_p) v(bb_i_n) v(bb_q_p) v(bb_q_n)
 alterparam flo=995e6
 alterparam frf=2.0e9
 reset
-tran 10p 250n 0 10p
+tran 20p 250n 0 20p
 let lo_frequency = flo
 let if_frequency = fif
 let rf_frequency = frf

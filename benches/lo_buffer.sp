@@ -1,6 +1,7 @@
 * lo_buffer: duty-cycle error at code 8 and the step per code, lo 1 ghz into one quad's gates
 .include $ROOT/cells/switch_quad.spice
 .option num_threads=1
+.option klu
 .param flo=1e9 alo=0.2 rsource=150
 
 * supply and bias

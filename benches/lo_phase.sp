@@ -1,6 +1,7 @@
 * lo_phase: phase network and buffers, edges at the quad gates
 .include $ROOT/cells/mixer_top.spice
 .option num_threads=1
+.option klu
 .param flo=500e6 alo=0.5
 .csparam flo={flo}
 

@@ -1,6 +1,7 @@
 * mixer_core: conversion gain of the core at rf 2 ghz, lo drive with the buffers' edges and source impedance
 .include $ROOT/cells/bias_mirror.spice
 .option num_threads=1
+.option klu
 .param flo=995e6 frf=2.0e9 fif={abs(frf-2*flo)}
 .param arf=14.142m alo=0.2 tlo={1/flo}
 * 125 ps from 10 to 90%

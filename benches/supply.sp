@@ -1,6 +1,7 @@
 * supply: mean current with the lo running at 1 ghz, output common mode after power-up
 .include $ROOT/cells/mixer_top.spice
 .option num_threads=1
+.option klu
 .param flo=1e9 alo=0.5
 
 * supply ramps up, bias from its own bench supply

@@ -1,6 +1,7 @@
 * supply_tone: 1 and 10 mhz on vdd to the differential outputs
 .include $ROOT/cells/mixer_top.spice
 .option num_threads=1
+.option klu
 * the output tones are microvolts on 1.4 V; 3e-4 reads them as 1e-4 does within 0.1 dB at tt
 .option reltol=3e-4
 .param flo=500e6 alo=0.5 tone=10m
@@ -41,12 +42,12 @@ set wr_vecnames
 set numdgt=12
 alterparam flo=500e6
 reset
-tran 20p 1.1u 0 20p
+tran 40p 1.1u 0 40p
 wrdata supply_tone_500e6.txt v(vdd) v(bb_i_p) v(bb_i_n) v(bb_q_p) v(bb_q_n)
 
 alterparam flo=1e9
 reset
-tran 20p 1.1u 0 20p
+tran 40p 1.1u 0 40p
 wrdata supply_tone_1e9.txt v(vdd) v(bb_i_p) v(bb_i_n) v(bb_q_p) v(bb_q_n)
 .endc
 .end

@@ -1,6 +1,7 @@
 * top: whole macro downconverting 1.5 ghz
 .include $ROOT/cells/mixer_top.spice
 .option num_threads=1
+.option klu
 .param flo=745e6 frf=1.5e9 fif={abs(frf-2*flo)}
 .param arf=14.142m alo=0.5
 .csparam flo={flo}
@@ -84,7 +85,7 @@ let if_frequency = fif
 let rf_frequency = frf
 print lo_frequency if_frequency rf_frequency vdsat_gm_i_1 vdsat_gm_i_2 vdsat_lower_i vdsat_upper_i vdsat_gm_q_1 vdsat_gm_q_2 vdsat_lower_q vdsat_upper_q > top_op.txt
 
-tran 10p 250n 0 10p
+tran 20p 250n 0 20p
 wrdata top.txt v(rf_p) v(rf_n) v(bb_i_p) v(bb_i_n) v(bb_q_p) v(bb_q_n) v(xdut.xcore.gm_i_p) v(xdut.xcore.gm_i_n) v(xdut.xcore.mid_i_p) v(xdut.xcore.mid_i_n) v(xdut.xcore.gm_q_p) v(xdut.xcore.gm_q_n) v(xdut.xcore.mid_q_p) v(xdut.xcore.mid_q_n) v(xdut.xcore.source_i_p) v(xdut.xcore.source_i_n) v(xdut.xcore.source_q_p) v(xdut.xcore.source_q_n)
 .endc
 .end

@@ -8,8 +8,8 @@ xpull_down out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12
 
 .subckt lo_buffer in_p in_n out_p out_n vgate ibias t3 t2 t1 t0 vdd vss
 
-* mirror reference, 5 uA/um at l=1 in every tail
-xmirror ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* mirror reference, 5 uA/um at l=1 in every tail, all in 10 um fingers
+xmirror ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * gate bias from a replica stack
 * about 35 uA into the stack charges the coupling caps within 20 ns of power-up
@@ -35,8 +35,8 @@ xrin_n cm_bias gate1_n vss sky130_fd_pr__res_high_po w=0.35 l=20.5
 xpair1_p stage1_n gate1_p source1_p vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.25 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
 xpair1_n stage1_p gate1_n source1_n vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.25 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
 * split tails, 250 uA each
-xtail1_p source1_p ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xtail1_n source1_n ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xtail1_p source1_p ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
+xtail1_n source1_n ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
 * 510 ohm, also bootstraps part of the gate-source capacitance
 xdegen1 source1_p source1_n vss sky130_fd_pr__res_high_po w=1.41 l=1
 * 3.5 fF cross-coupled, about one gate-drain overlap
@@ -56,7 +56,7 @@ xr12_n cm_bias gate2_n vss sky130_fd_pr__res_high_po w=0.35 l=20.5
 * 16 um2 a device sets most of the remaining offset, 2 x 150 uA
 xpair2_p stage2_n gate2_p tail2 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xpair2_n stage2_p gate2_n tail2 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xtail2 tail2 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+xtail2 tail2 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 * 6.5 fF cross-coupled
 xneut2_p stage2_p gate2_p sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65
 xneut2_n stage2_n gate2_n sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65
@@ -110,7 +110,7 @@ xbuffer3_b bit3_b bit3 vdd vss lo_buffer_inverter
 * small pair, so the second stage's load stays light; 2 x 250 uA
 xpair3_p stage3_n stage2_p tail3 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xpair3_n stage3_p stage2_n tail3 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xtail3 tail3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+xtail3 tail3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 * 1.1 kohm
 xload3_p vdd stage3_p vss sky130_fd_pr__res_high_po w=2.85 l=8.39
 xload3_n vdd stage3_n vss sky130_fd_pr__res_high_po w=2.85 l=8.39
@@ -119,7 +119,7 @@ xload3_n vdd stage3_n vss sky130_fd_pr__res_high_po w=2.85 l=8.39
 * 2 x 650 uA, fully switched by the third stage
 xpair4_p drive_n stage3_p tail4 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xpair4_n drive_p stage3_n tail4 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xtail4 tail4 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=260 l=1 nf=52 ad=37.7 as=39.15 pd=275.08 ps=285.66
+xtail4 tail4 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=260 l=1 nf=26 ad=37.7 as=40.6 pd=267.54 ps=288.12
 * 380 ohm, 0.49 V differential; low, so the gates see about 2.2 x 380 ohm x 130 fF with the extracted core
 xload4_p vdd drive_p vss sky130_fd_pr__res_high_po w=5.73 l=5.4
 xload4_n vdd drive_n vss sky130_fd_pr__res_high_po w=5.73 l=5.4

@@ -183,20 +183,20 @@ def rows():
                              shielded(["tail2", "vss#pad", "gate2_p"], "bottom", "vss"), "vss",
                              {"gate2_n": "top", "gate2_p": "bottom"})
 
-    # tails and mirror, 5 um fingers on ibias; the split first-stage tails interleaved in the middle
-    def tail_row(name, drains, top):
-        strips = ["vss"]
-        for net in drains:
-            strips += [net, "vss"]
-        return make_row(name, "n", 5000, 1000, [(strips, ["ibias"] * (len(strips) - 1))], top, plain("vss"),
-                        "vss", {"ibias": "top"})
-
-    made["tail_out"] = tail_row("tail_out", ["tail4"] * 13 + ["ibias"] + ["tail4"] * 13, plain("tail4", "ibias"))
-    first = ["source1_p", "source1_n", "source1_n", "source1_p", "source1_p"]
-    first += ["source1_n" if net == "source1_p" else "source1_p" for net in reversed(first)]
-    drains = ["tail3"] * 5 + ["tail2"] * 3 + first + ["tail2"] * 3 + ["tail3"] * 5
-    made["tail_stage"] = tail_row("tail_stage", drains,
-                                  shielded(["source1_p", "source1_n"], "top") + ["tail2", "tail3", "ibias"])
+    # tails and mirror in one row of 10 um fingers on ibias, the widest finger that divides every tail and
+    # the mirror; a drain strip between two sources takes two fingers, so a net with an odd count ends an island.
+    # tail4's 26 fingers at both ends, the mirror's one finger at the inner end of the left island; tail3 (10)
+    # and tail2 (6) split about the middle; the split first-stage tails (five fingers each) in the middle,
+    # alternating p and n, the island mirrored about its middle with p and n swapped
+    out_left = ["tail4", "vss"] * 7 + ["ibias"]
+    out_right = ["vss", "tail4"] * 7
+    side = ["tail3", "vss", "tail3", "vss", "tail3", "vss", "tail2", "vss", "tail2"]
+    first = ["source1_p", "vss", "source1_n", "vss", "source1_p", "vss", "source1_n", "vss", "source1_p", "vss",
+             "source1_n"]
+    islands = [(strips, ["ibias"] * (len(strips) - 1)) for strips in (out_left, side, first, side[::-1], out_right)]
+    made["tails"] = make_row("tails", "n", 10000, 1000, islands,
+                             shielded(["source1_p", "source1_n"], "top") + ["tail2", "tail3", "tail4", "ibias"],
+                             plain("vss"), "vss", {"ibias": "top"})
 
     # trim units on ibias: 8 and 4 split about the middle, unit0, 2 and the fixed unit in the centre island
     side = ["vss", "cell3", "vss", "cell2", "vss", "cell3", "vss"]
@@ -262,8 +262,7 @@ def bands(made, cells):
     item = band("units", "units")
     replica = made["replica_pair"][2]
     item.side_row(made["replica_pair"], -beside(item) - replica[2] + replica[0])
-    band("tail_out", "tail_out")
-    band("tail_stage", "tail_stage")
+    band("tails", "tails")
 
     # gate bias replica, the trim inverters beside it and the input coupling outside them
     band("replica_p", "replica_p")
