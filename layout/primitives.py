@@ -162,6 +162,19 @@ def finish_row(sheet, dummies, kind, w, l, y0, strap_bottom, first_contact, left
         sheet.via1(sx, tie_y)
 
 
+def bus_stacks(y_base, w, top_buses, bottom_buses):
+    # a row's heights from its ring up: the bottom bus stack, the lower strap, the fingers, the upper strap
+    # and the top bus stack, each stack inside the ring so that the ring's m1 crosses no riser
+    ring_bottom = y_base + 290
+    strap_bottom = ring_bottom + 500 + BUS_PITCH * len(bottom_buses) + 500
+    y0 = strap_bottom + STRAP + STRAP_GAP
+    strap_top = y0 + w + STRAP_GAP
+    bus_y = {net: strap_top + STRAP + 500 + BUS // 2 + k * BUS_PITCH for k, net in enumerate(top_buses)}
+    bus_y |= {net: strap_bottom - 500 - BUS // 2 - k * BUS_PITCH for k, net in enumerate(bottom_buses)}
+    ring_top = strap_top + STRAP + 500 + BUS_PITCH * len(top_buses) + 500
+    return ring_bottom, strap_bottom, y0, strap_top, bus_y, ring_top
+
+
 def finger_row(sheet, x0, y_base, kind, w, l, islands, gates, top_buses, bottom_buses, tie):
     # islands are lists of strip nets with a gate between each pair; gates maps a gate net to its strap
     dummy_width = 2 * END_STRIP + l
@@ -176,21 +189,11 @@ def finger_row(sheet, x0, y_base, kind, w, l, islands, gates, top_buses, bottom_
     dummy_right = stub_right + 650
     right_edge = dummy_right + dummy_width + 700
 
-    # both bus stacks lie inside the ring, so the ring's m1 crosses no riser
-    ring_bottom = y_base + 290
-    strap_bottom = ring_bottom + 500 + BUS_PITCH * len(bottom_buses) + 500
-    y0 = strap_bottom + STRAP + STRAP_GAP
+    ring_bottom, strap_bottom, y0, strap_top, bus_y, ring_top = bus_stacks(y_base, w, top_buses, bottom_buses)
 
     strips_at, fingers, dummies = diffusion(sheet, pieces, islands, dummy_left, dummy_right, y0, w, l, tie)
 
     # diffusion contacts, li, mcon and m1 for every strip
-    strap_top = y0 + w + STRAP_GAP
-    bus_y = {}
-    for k, net in enumerate(top_buses):
-        bus_y[net] = strap_top + STRAP + 500 + BUS // 2 + k * BUS_PITCH
-    for k, net in enumerate(bottom_buses):
-        bus_y[net] = strap_bottom - 500 - BUS // 2 - k * BUS_PITCH
-    ring_top = strap_top + STRAP + 500 + BUS_PITCH * len(top_buses) + 500
     ring_box = (x0, ring_bottom, right_edge, ring_top)
     ring_outer = ring(sheet, ring_box, kind)
     for net, y in bus_y.items():
@@ -302,19 +305,10 @@ def gated_row(sheet, x0, y_base, kind, w, l, islands, top_buses, bottom_buses, t
     dummy_right = x - 400 + 650
     right_edge = dummy_right + dummy_width + 700
 
-    ring_bottom = y_base + 290
-    strap_bottom = ring_bottom + 500 + BUS_PITCH * len(bottom_buses) + 500
-    y0 = strap_bottom + STRAP + STRAP_GAP
-    strap_top = y0 + w + STRAP_GAP
+    ring_bottom, strap_bottom, y0, strap_top, bus_y, ring_top = bus_stacks(y_base, w, top_buses, bottom_buses)
 
     strips_at, fingers, dummies = diffusion(sheet, pieces, islands, dummy_left, dummy_right, y0, w, l, tie)
 
-    bus_y = {}
-    for k, net in enumerate(top_buses):
-        bus_y[net] = strap_top + STRAP + 500 + BUS // 2 + k * BUS_PITCH
-    for k, net in enumerate(bottom_buses):
-        bus_y[net] = strap_bottom - 500 - BUS // 2 - k * BUS_PITCH
-    ring_top = strap_top + STRAP + 500 + BUS_PITCH * len(top_buses) + 500
     ring_outer = ring(sheet, (x0, ring_bottom, right_edge, ring_top), kind)
     for net, y in bus_y.items():
         sheet.box("m2", ring_outer[0], y - BUS // 2, ring_outer[2], y + BUS // 2)
