@@ -67,7 +67,7 @@ mixer_core measures 124.6 um by 255.5 um (31,828 um2). The Q channel is drawn on
 
 lo_network measures 213.9 um by 60.7 um (12,993 um2). The Q chain is on the right and the I chain is its mirror. Each chain's RC-CR row and its polyphase row are each one array, mirrored about the row's middle with p and n swapped, between bands of m2 buses with vss shields, and a tap ring strapped on m1 surrounds the block. The eight phases leave across the top edge in the order p90_n, p90_p, p0_n, p0_p, p45_p, p45_n, p135_p, p135_n, facing the buffer row and through it the core's LO ports, and in_p, in_n and vss leave across the bottom edge. The eight phase nodes carry 25.87 to 26.77 fF (a spread of 0.89 fF against the 1 fF allowed) and every p/n pair matches within 0.7% (doc/lo_network_pn_table.rst).
 
-lo_buffer is drawn once and placed four times. It measures 99.6 um by 215.7 um (21,493 um2, above the architecture's area budget of 0.012 mm2). Its stages follow each other up the block so that the signal tracks stay short, each pair in ABBA with dummies, the trim units in one common-centroid row with dummies, the trim switches in two mirrored rows beside the third pair and the inverters away from the pairs. The coupling capacitors and bias resistors are mirrored pairs. out_p and out_n leave across the top edge, and the LO inputs, supplies, ibias, vgate and the trim bits across the bottom. Its extraction matches stage two within 0.1% in total and 2.9% to vss, and four pairs have one entry between 2.4% and 3.8% (doc/lo_buffer_pn_table.rst). Its wiring still slows the LO edge at the quad gates beyond the project's 150 ps (doc/failures/lo_edge_drawn_buffer.rst).
+lo_buffer is drawn once and placed four times. It measures 99.6 um by 209.1 um (20,839 um2, above the architecture's area budget of 0.012 mm2). Its stages follow each other up the block so that the signal tracks stay short, each pair in ABBA with dummies, the trim units in one common-centroid row with dummies, the trim switches in two mirrored rows beside the third pair and the inverters away from the pairs. The tails and the mirror share one row of 10 um fingers, the widest that divides every tail, with the split first-stage tails alternating in its middle; its extraction holds 179 transistors, against 234 when the tails were two rows of 5 um fingers, and every whole-macro run evaluates four of it. The coupling capacitors and bias resistors are mirrored pairs. out_p and out_n leave across the top edge, and the LO inputs, supplies, ibias, vgate and the trim bits across the bottom. Its extraction matches stage two within 0.1% in total and 2.9% to vss, and four pairs have entries between 2.1% and 3.8% (doc/lo_buffer_pn_table.rst). Its wiring still slows the LO edge at the quad gates beyond the project's 150 ps (doc/failures/lo_edge_drawn_buffer.rst).
 
 ## Results
 
