@@ -246,7 +246,7 @@ The Layout, Views and Integration figures sections of the architecture and its C
      - high
      - Two planted circuit faults and the offset trim test's stage-two cases patch the schematics of cm_feedback and lo_buffer. Once those blocks are simulated from their extraction the patches no longer reach the simulation.
      - A patch on a drawn block also edits its layout script and rebuilds the GDS, or the slip moves to a net of mixer_top.
-     - The offset trim test's two stage-two cases now make xbuf0 a drawn copy of the buffer, lo_buffer_leak, with the leak resistor from stage2_p to a leak pin in its own schematic and layout script, and the test copies every block's GDS and runs make gds in each copy, so the extracted copy carries the leak and the other three buffers stay as drawn. A first form of the cases drew the leak into layout/lo_buffer.py itself, so every buffer carried it with its pin open, and in the CI run of commit 838c7fa that moved Q by one code in both cases; on the first drawing (make offset-trim on commit 2dd39c4) it had moved I by -3 and -7 with Q still. The cm_feedback fault still patches a schematic, which reaches the simulation while cm_feedback is not drawn.
+     - The offset trim test's two stage-two cases now make xbuf0 a drawn copy of the buffer, lo_buffer_leak, with the leak resistor from stage2_p to a leak pin in its own schematic and layout script, and the test copies every block's GDS and runs make gds in each copy, so the extracted copy carries the leak and the other three buffers stay as drawn. A first form of the cases drew the leak into layout/lo_buffer.py itself, so every buffer carried it with its pin open, and in the CI run of commit 838c7fa that moved Q by one code in both cases; on the first drawing (make offset-trim on commit 2dd39c4) it had moved I by -3 and -7 with Q still. In the CI run of commit 9c520ca, with the buffer's tails redrawn and the copies' schematics following them, the two stage-two cases moved I by -2 and -6 codes on transistors and in the model, with Q still, and both planted faults of the whole macro were caught. The cm_feedback fault still patches a schematic, which reaches the simulation while cm_feedback is not drawn.
    * - F2
      - high
      - The whole macro's LVS fails while cells/mixer_top.spice holds its 22 estimated wire-load capacitors, which cannot be drawn.
@@ -256,7 +256,7 @@ The Layout, Views and Integration figures sections of the architecture and its C
      - high
      - About 400 of CI's 407 core-minutes are whole-macro runs, so an extracted LO path a third more costly takes CI to about 63 minutes, over the 60-minute bound here.
      - The drawn blocks' cost is paid for by savings in the benches, the configurations run side by side, and the time-outs follow the new measured runs.
-     - Partly covered. The benches step coarser where a comparison at tt or ss_cold showed the same figures (trim and model at 20 ps, top, gain, lo_phase and the core's bench at 10 ps, supply at 40 ps, the supply tone at reltol 3e-4), the offset trim test runs the search alone (2.9 minutes for its four runs against 9.8), all configurations run side by side, and the time-outs follow the runs measured so far (the README's bench table). CI's time on a fresh clone with the drawn LO path is not known: the CI run of commit 10e0b35 shared the machine with a stopped earlier run for its first 38 minutes, and its trim stage alone took about 40 minutes. The 60-minute bound is not shown to hold.
+     - Partly covered. The CI run of commit 9c520ca on a fresh clone, with mixer_core, lo_network and lo_buffer extracted, took 72.5 minutes here, against 75.0 minutes for the last run with the LO path as schematics (commit 2d2d6b5), so the extracted LO path is paid for but the 60-minute bound is not met (ci_time in signoff/pending). What paid for it: lo_buffer's tails and mirror in one row of 10 um fingers (179 transistors a buffer in its extraction against 234), KLU in every transient deck, top and gain at 20 ps and the supply tone at 40 ps, each compared at tt before it was kept, beside the earlier steps (trim and model at 20 ps, lo_phase and the core's bench at 10 ps, supply at 40 ps, the supply tone at reltol 3e-4) and the offset trim test's search-only runs; all configurations run side by side, and every time-out is at least 2.5 times its bench's slowest run in that CI run (the README's bench table). The whole macro's rows took 59 minutes of it and its two planted faults 12.4 minutes, which signoff runs after the rows with most cores idle.
    * - F4
      - medium
      - mixer_core brought all sixteen signal ports out of one edge, so with the buffers on that edge the baseband, tail and bleed nets would run past the buffer row, and a network leaving in phase order must cross one LO pair over another.

@@ -3,10 +3,100 @@ LO rejection over mismatch
 
 The upper switching level's share of the LO leakage cannot be trimmed, so the trimmed LO rejection is set by the matching of the upper-level buffers and quads. ``make mismatch`` runs the trim bench with 30 fixed-seed samples (seeds 1 to 30) at ss_cold, the corner with the lowest figures, and scripts/distribution.py summarises the samples before and after trim. Each sample searches its code at 27 C and 1.8 V on the ss process with high R and C and its own mismatch draw, and records at -40 C and 1.71 V.
 
-The run below is ``make mismatch`` on commit 8f14ec7: the symmetric layout of the core (the layout of commit 7b4b789, whose bottom port tracks were later lengthened by 0.84 um to the cell's edge with the resolution figures unchanged within 0.01 dB), extracted, the other blocks as schematics, and the trim record at each corner's own supply and temperature. All 30 samples finished, in 53.8 minutes for the whole run with eight runs side by side and four to five other simulations sharing the machine. The run's exit status is 1, because two rows were missed over the 30 samples: lor_trimmed_1g_stretch at seed 2 (34.7 dB against the 35 dB stretch figure) and trim_code_agreement at seeds 4 and 12 (2 codes). That run still took the trim weights from the slope of the buffers' second stage; the weights at the buffer outputs that replaced them (commit 182587f and after) were not run over these 30 samples, so its code_step column is a record of the earlier weights only. Every LO rejection row with a binding limit was met.
+The run below is ``make mismatch`` on commit 9c520ca (the circuits and layouts of commit e0615de): mixer_core, lo_network and lo_buffer simulated from their extractions, the buffer with its tails in one row of 10 um fingers, bias_mirror and cm_feedback as schematics, the trim bench at 20 ps on KLU, and the record at the corner's own supply and temperature. All 30 samples finished, in 80 minutes for the whole run with eight runs side by side, sharing the machine with ``make crossings`` for its first 72 minutes. The run's exit status is 0: every row with a binding limit was met over the 30 samples, and the two stretch rows lor_trimmed_500m_stretch and lor_trimmed_1g_stretch were missed at two and four seeds. The transistor search and the model chose codes one apart at most on every seed (code_step 0 on 18 seeds and 1 on 12).
 
 Distribution
 ------------
+
+Every figure is the worse of I and Q, printed by scripts/distribution.py from the run's values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Lowest
+     - Mean
+     - Sigma
+     - Worst seeds
+     - Below 26 dB
+     - Below 35 dB
+   * - LO 500 MHz, code 8
+     - 33.1 dB
+     - 39.1 dB
+     - 3.24 dB
+     - 4 (33.1), 22 (33.3), 21 (34.2)
+     - none
+     - 4, 21, 22
+   * - LO 500 MHz, trimmed
+     - 32.8 dB
+     - 41.5 dB
+     - 4.22 dB
+     - 4 (32.8), 21 (34.0), 20 (35.3)
+     - none
+     - 4, 21
+   * - LO 1 GHz, code 8
+     - 30.5 dB
+     - 36.4 dB
+     - 4.16 dB
+     - 4 (30.5), 22 (31.0), 13 (32.2)
+     - none
+     - 2, 4, 5, 6, 7, 12, 13, 15, 20, 21, 22, 25, 29
+   * - LO 1 GHz, trimmed
+     - 30.9 dB
+     - 40.1 dB
+     - 5.40 dB
+     - 4 (30.9), 25 (32.8), 21 (33.4)
+     - none
+     - 4, 20, 21, 25
+
+No sample falls below the 26 dB limit before or after trim. After trim, seeds 4 and 21 lie below the 35 dB stretch figure at both LO frequencies and seeds 20 and 25 at 1 GHz. On those seeds the trim gains at most 0.4 dB, and on seed 4 at 500 MHz and seed 21 it loses up to 0.3 dB, because the code is chosen for the worse of the two LO frequencies and the upper level's residual, which lies 90 degrees from the lower level's term, is out of the trim's reach. The drawn LO path lowers the distribution by about 2 dB against the run with the LO path as schematics (commit 8f14ec7, below): its mean untrimmed figure at 1 GHz is 36.4 dB against 38.8 dB, and the mismatch-off residual of the drawn path at tt is 48.8 dB (Trim bench resolution, Drawn LO path). Over the samples the buffers' duty-cycle errors at code 8, read at the search's 27 C and 1.8 V, had sigmas of 0.17 to 0.19% at 500 MHz and 0.19 to 0.25% at 1 GHz over the four phases; the chosen codes ran from 6 to 10 on I and from 6 to 11 on Q.
+
+Samples
+-------
+
+The figures of each sample, labelled by reading each sample's command log (build/signoff/mixer.sim.trim/spec/trim/ss_cold_sample_N/command.log).
+
+.. csv-table::
+   :header: "Seed", "Codes I, Q", "500 MHz, code 8 (dB)", "500 MHz, trimmed (dB)", "1 GHz, code 8 (dB)", "1 GHz, trimmed (dB)", "code_step"
+
+   1, "8, 8", 38.4, 38.4, 41.2, 41.2, 0
+   2, "9, 9", 37.4, 39.6, 33.8, 35.7, 0
+   3, "8, 8", 43.3, 43.3, 40.5, 40.5, 1
+   4, "9, 10", 33.1, 32.8, 30.5, 30.9, 0
+   5, "8, 6", 39.8, 43.1, 34.8, 45.6, 0
+   6, "6, 9", 40.9, 46.3, 34.8, 40.1, 1
+   7, "10, 7", 40.4, 51.4, 34.9, 46.9, 0
+   8, "7, 7", 40.7, 40.9, 36.5, 39.3, 0
+   9, "9, 9", 36.9, 38.7, 35.4, 38.0, 0
+   10, "8, 9", 37.6, 40.0, 35.5, 37.2, 1
+   11, "8, 8", 45.7, 45.7, 50.5, 50.5, 0
+   12, "9, 10", 37.5, 36.9, 33.4, 36.4, 0
+   13, "6, 10", 36.6, 41.0, 32.2, 37.6, 0
+   14, "8, 8", 42.8, 42.8, 38.6, 38.6, 1
+   15, "7, 10", 36.4, 41.6, 34.1, 43.2, 0
+   16, "8, 8", 46.0, 46.0, 41.2, 41.2, 1
+   17, "7, 8", 42.4, 42.6, 40.5, 44.3, 0
+   18, "7, 6", 40.0, 47.4, 35.8, 47.4, 0
+   19, "9, 9", 38.9, 43.3, 38.2, 47.3, 1
+   20, "8, 9", 35.4, 35.3, 32.6, 33.6, 0
+   21, "8, 9", 34.2, 34.0, 33.6, 33.4, 1
+   22, "8, 11", 33.3, 41.4, 31.0, 42.7, 0
+   23, "8, 9", 41.1, 41.7, 35.8, 35.9, 1
+   24, "7, 8", 38.8, 38.8, 39.0, 40.5, 0
+   25, "9, 7", 35.7, 35.8, 32.8, 32.8, 1
+   26, "8, 9", 41.4, 46.2, 43.5, 53.8, 0
+   27, "10, 8", 38.7, 46.9, 35.4, 38.2, 0
+   28, "9, 9", 40.1, 42.3, 35.2, 36.4, 1
+   29, "6, 8", 38.1, 39.4, 34.1, 37.1, 1
+   30, "8, 9", 41.3, 41.4, 37.8, 38.1, 1
+
+LO path as schematics
+---------------------
+
+The run in this section is ``make mismatch`` on commit 8f14ec7: the symmetric layout of the core (the layout of commit 7b4b789, whose bottom port tracks were later lengthened by 0.84 um to the cell's edge with the resolution figures unchanged within 0.01 dB), extracted, the other blocks as schematics, and the trim record at each corner's own supply and temperature. All 30 samples finished, in 53.8 minutes for the whole run with eight runs side by side and four to five other simulations sharing the machine. The run's exit status is 1, because two rows were missed over the 30 samples: lor_trimmed_1g_stretch at seed 2 (34.7 dB against the 35 dB stretch figure) and trim_code_agreement at seeds 4 and 12 (2 codes). That run still took the trim weights from the slope of the buffers' second stage; the weights at the buffer outputs that replaced them (commit 182587f and after) were not run over these 30 samples, so its code_step column is a record of the earlier weights only. Every LO rejection row with a binding limit was met.
+
+Distribution with the LO path as schematics
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 Every figure is the worse of I and Q.
 
@@ -51,8 +141,8 @@ Every figure is the worse of I and Q.
 
 No sample falls below the 26 dB limit before or after trim. After trim, seed 2 lies 0.3 dB below the 35 dB stretch figure at 1 GHz. On the shielded layout the same seed gave 35.6 dB, recorded at 1.8 V and 27 C, and about 34.9 dB at its own 1.71 V and -40 C. The correction of the record to the corner's own supply and temperature therefore costs this seed about 0.7 dB, and the symmetric core moves it by about 0.2 dB. Its trim gains little because the upper level's residual dominates, which lies 90 degrees from the lower level's term and is out of the trim's reach. Over the samples the buffers' duty-cycle errors at code 8, read at the search's 27 C and 1.8 V, had sigmas of 0.14 to 0.21% on the lower level and 0.16 to 0.19% on the upper level.
 
-Samples
--------
+Samples with the LO path as schematics
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The figures of each sample, labelled by reading each sample's command log (build/signoff/mixer.sim.trim/spec/trim/ss_cold_sample_N/command.log).
 

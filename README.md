@@ -73,46 +73,35 @@ lo_buffer is drawn once and placed four times. It measures 99.6 um by 209.1 um (
 
 The reference manual, with ports, operating conditions, every row's minimum, typical and maximum at the sign-off corners with its view, the supply current at each corner and crossing, curves, the trim procedure and integration notes, is doc/datasheet.md.
 
-The figures of the drawn LO path come first. The trim rows are from the CI run of commit 10e0b35 on a fresh clone (.ci/run with an empty HOME, nine runs, extracted core, lo_network and lo_buffer), the LO phase and edge rows from `signoff sim signoff/mixer.toml lo_phase --corner tt,ss_cold,ff_hot --samples 3` on the same layouts (commit 838c7fa), and the whole-macro gain at tt from the same CI run. That CI run had not finished when these figures were written, so the rows it had not reached yet are given in the second table, on the LO path as schematics.
+Every figure below comes from the CI run of commit 9c520ca on a fresh clone (.ci/run with an empty HOME, 72.5 minutes), where the four configurations passed every check but the open rows of signoff/pending. The transistor rows simulate mixer_core, lo_network and lo_buffer as their extracted layouts (capacitance only) and bias_mirror and cm_feedback as schematics with junction areas, with estimated wire loads on the nets between blocks; the model rows come from the real-number model with terms taken in the same runs. signoff's table calls these rows "met on the schematic" while any block of their bench is a schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high R and C) and ff_hot (ff, 1.89 V, 105 C, low R and C). Rows with mismatch use three fixed-seed samples at each corner, and the worst is given. The trim code is searched at 27 C and 1.8 V on each corner's process, passives and seed, and the rejection is recorded at the corner's own temperature and supply. The last column gives the same row with the LO path as schematics, from the CI run of commit 2d2d6b5, before lo_network and lo_buffer were drawn.
 
-| figure | limit | worst on the drawn LO path | where |
+| figure | limit | worst, drawn LO path and core | LO path as schematics |
 |---|---|---|---|
-| LO rejection after trim, LO 500 MHz | at least 26 dB | 39.3 dB | ss_cold, sample 3 |
-| LO rejection after trim, LO 1 GHz | at least 26 dB, stretch 35 dB | 37.6 dB | ss_cold, sample 3 |
-| LO rejection at code 8, LO 500 MHz and 1 GHz | printed | 40.0 and 36.5 dB | ss_cold, samples 3 and 1 |
-| trim code against the model's optimum | at most 1 code | 1 code | tt, ss_cold and ff_hot |
-| LO phase error, without and with mismatch | at most 4 deg | 3.35 and 3.64 deg | ff_hot |
-| LO edge at the quad gates, LO 1 GHz | at most 150 ps | 196.4 ps, missed and listed (167.7 ps at ff_hot, 179.9 ps at tt) | ss_cold |
-| conversion gain, whole macro, RF 1.5 GHz | at least 5 dB | 10.9 dB at tt | tt |
-| stack margin over vdsat | at least 0 mV | 157.2 mV at tt | tt |
-
-Every figure below comes from the CI run of commit 2d2d6b5 on a fresh clone (.ci/run with an empty HOME), where both configurations ended SIGNOFF PASS. The transistor rows simulate mixer_core as its extracted layout (capacitance only) and lo_network, lo_buffer, bias_mirror and cm_feedback as schematics with junction areas, with estimated wire loads on the nets between blocks; the model rows come from the real-number model with terms taken in the same runs. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high R and C) and ff_hot (ff, 1.89 V, 105 C, low R and C). Rows with mismatch use three fixed-seed samples at each corner, and the worst is given. The trim code is searched at 27 C and 1.8 V on each corner's process, passives and seed, and the rejection is recorded at the corner's own temperature and supply.
-
-| figure | limit | worst | view |
-|---|---|---|---|
-| LO rejection after trim, LO 500 MHz | at least 26 dB | 38.2 dB (ss_cold, sample 2) | extracted core, schematic LO path |
-| LO rejection after trim, LO 1 GHz | at least 26 dB | 34.7 dB (ss_cold, sample 2) | extracted core, schematic LO path |
-| LO rejection after trim, stretch | at least 35 dB | 34.7 dB at 1 GHz (ss_cold, sample 2), missed | extracted core, schematic LO path |
-| LO rejection at code 8, LO 500 MHz and 1 GHz | printed | 37.8 and 34.5 dB (ss_cold, sample 2) | extracted core, schematic LO path |
-| trim code against the model's optimum | at most 1 code | 1 code | transistors against the model |
-| conversion gain, RF 1.0 and 2.0 GHz | at least 5 dB | 9.6 and 8.9 dB (ff_hot) | extracted core, schematic LO path |
-| conversion gain, whole macro, RF 1.5 GHz | at least 5 dB | 9.3 dB (ff_hot), 11.0 dB at tt | extracted core, schematic LO path |
-| conversion gain, core alone, RF 2.0 GHz | at least 5 dB | 7.7 dB (ff_hot) | extracted core |
-| LO phase error, without and with mismatch | at most 4 deg | 2.6 and 3.4 deg (ff_hot) | schematic LO path, extracted core |
-| LO edge at the quad gates, LO 1 GHz | at most 150 ps | 139.7 ps (ss_cold) | extracted core, schematic LO path |
-| supply-tone rejection, 1 and 10 MHz | at least 35 dB | 54.9 dB (ff_hot, sample 2) and 56.9 dB (ss_cold, sample 2) | extracted core, schematic LO path |
-| supply current, LO at 1 GHz, tt | at most 17 mA | 14.96 mA | extracted core, schematic LO path |
-| common-mode loop phase margin | at least 45 deg | 67.3 deg (ss_cold) | extracted core, schematic loop |
-| output common mode with mismatch, after power-up | 1.3 to 1.6 V | 1.351 to 1.550 V, 1.365 to 1.513 V | extracted core, schematic LO path |
-| stack margin over vdsat with mismatch | at least 0 mV | 97.7 mV (ff_hot, sample 3) | extracted core, schematic LO path |
-| bias_mirror margin, buffer reference against 1/R | at least 50 mV, within 15% | 157.8 mV, -7.7 to +7.6% | schematic bias_mirror |
-| IIP3, RF 2 GHz | at least -10 dBm | -3.47 dBm (ss_cold) | model |
-| model against transistors, gain at RF 2 GHz, -30 dBm | at most 1 dB | 0.03 dB (ff_hot) | model against extracted core |
-| DSB noise figure, stretch | at most 14 dB | 16.9 dB (ff_hot), missed | estimate from .noise, extracted core |
+| LO rejection after trim, LO 500 MHz | at least 26 dB | 38.4 dB (ss_cold, sample 1) | 38.2 dB |
+| LO rejection after trim, LO 1 GHz | at least 26 dB | 35.7 dB (ss_cold, sample 2) | 34.7 dB |
+| LO rejection after trim, stretch | at least 35 dB | 35.7 dB at 1 GHz (ss_cold, sample 2) | 34.7 dB, missed |
+| LO rejection at code 8, LO 500 MHz and 1 GHz | printed | 37.4 and 33.8 dB (ss_cold, sample 2) | 37.8 and 34.5 dB |
+| trim code against the model's optimum | at most 1 code | 1 code | 1 code |
+| conversion gain, RF 1.0 and 2.0 GHz | at least 5 dB | 9.52 and 8.62 dB (ff_hot) | 9.6 and 8.9 dB |
+| conversion gain, whole macro, RF 1.5 GHz | at least 5 dB | 9.13 dB (ff_hot), 10.90 dB at tt | 9.3 dB, 11.0 dB at tt |
+| conversion gain, core alone, RF 2.0 GHz | at least 5 dB | 7.68 dB (ff_hot) | 7.7 dB |
+| LO phase error, without and with mismatch | at most 4 deg | 3.32 and 3.53 deg (ff_hot) | 2.6 and 3.4 deg |
+| LO edge at the quad gates, LO 1 GHz | at most 150 ps | 195.1 ps (ss_cold), missed and listed; 178.8 ps at tt | 139.7 ps |
+| supply-tone rejection, 1 and 10 MHz | at least 35 dB | 54.0 and 50.4 dB (ff_hot, sample 2) | 54.9 and 56.9 dB |
+| supply current, LO at 1 GHz, tt | at most 17 mA | 14.91 mA | 14.96 mA |
+| common-mode loop phase margin | at least 45 deg | 67.3 deg (ss_cold) | 67.3 deg |
+| output common mode with mismatch, after power-up | 1.3 to 1.6 V | 1.356 to 1.535 V, 1.365 to 1.513 V | 1.351 to 1.550 V, 1.365 to 1.513 V |
+| stack margin over vdsat with mismatch | at least 0 mV | 97.7 mV (ss_cold, sample 3) | 97.7 mV |
+| bias_mirror margin, buffer reference against 1/R | at least 50 mV, within 15% | 157.8 mV, -7.7 to +7.6% | the same |
+| IIP3, RF 2 GHz | at least -10 dBm | -3.95 dBm (ss_cold) | -3.47 dBm |
+| model against transistors, gain at RF 2 GHz, -30 dBm | at most 1 dB | 0.04 dB (ss_cold) | 0.03 dB |
+| DSB noise figure, stretch | at most 14 dB | 16.9 dB (ff_hot), missed | 16.9 dB, missed |
+| lo_network phase error into four buffer inputs (its own configuration) | at most 2.5 deg | 1.40 deg | not drawn then |
+| lo_buffer duty-cycle error at code 8, LO 1 GHz (its own configuration) | within 0.1% | 0.024% (ss_cold) | not drawn then |
 
 The IIP3 figure is the model's, and the model bench requires it to lie within 0.1 dB of the transistors' two-tone reading at the probe level. The noise figure is an estimate, because ngspice has no periodic noise analysis. The noise bench holds both quads in one switching state with the gate levels from bias_mirror, leaves the LO buffers out, takes every device's noise from .noise (the kit's res_high_po is noisy there), and scales by pi^2/8 for square-wave commutation.
 
-The runs outside CI are recorded in doc/: the crossings of the specification's ranges (doc/crossings.rst, on the shielded core of commit 198802e), 30 mismatch samples of the trim rows at ss_cold on the symmetric core (doc/mismatch.rst: lowest 36.5 dB at 500 MHz and 34.7 dB at 1 GHz after trim), the trim bench's resolution with mismatch off (doc/trim_resolution.rst: 66.7 dB on the schematic core, the bench's floor, and 58.9 dB on the symmetric extracted core), the p/n table of the core's extraction (doc/mixer_core_pn_table.rst) and the slips tried for the model's planted fault (doc/model_fault.rst). The open items, each with its reason, are in signoff/pending.
+The runs outside CI are recorded in doc/: the crossings of the specification's ranges (doc/crossings.rst, on the drawn LO path and core of commit e0615de: every row met but the LO edge time, 234.5 ps at the worst crossing), 30 mismatch samples of the trim rows at ss_cold on the same layouts (doc/mismatch.rst: lowest 32.8 dB at 500 MHz and 30.9 dB at 1 GHz after trim, above the 26 dB limit, with two and four seeds under the 35 dB stretch figure), the trim bench's resolution with mismatch off (doc/trim_resolution.rst: 66.8 dB with every block as its schematic, the bench's floor, and 48.8 dB with the core and LO path extracted, their systematic residual), the p/n table of the core's extraction (doc/mixer_core_pn_table.rst) and the slips tried for the model's planted fault (doc/model_fault.rst). The open items, each with its reason, are in signoff/pending.
 
 ## Running
 
@@ -122,11 +111,11 @@ make gds              # every drawn block, build/gds/BLOCK.gds from layout/BLOCK
 make pn-table         # the p/n capacitance tables of the drawn blocks' last extractions
 make test             # unit tests, the GDS, then signoff run on each configuration in signoff/ beside the offset trim test
 make offset-trim      # the offset trim test alone (about 7 minutes, four trim searches side by side)
-make crossings        # each block's shortest bench at the crossings of the ranges (about 40 minutes)
-make mismatch         # the trim rows with 30 samples at ss_cold
+make crossings        # each block's shortest bench at the crossings of the ranges (72 minutes here beside make mismatch)
+make mismatch         # the trim rows with 30 samples at ss_cold (80 minutes here beside make crossings)
 make trim             # the trim search on transistors and on the model at each corner, written to doc/trim.rst
 make datasheet-plots  # the model bench at the three corners, then doc/gain_vs_rf.png and doc/output_spectrum.png
-make trim-resolution  # the trim bench at tt with mismatch off, on the schematic and the extracted core
+make trim-resolution  # the trim bench at tt with mismatch off, every block as its schematic, then the drawn blocks extracted
 ```
 
 `make top` builds the core's GDS and runs the top bench at tt without mismatch and with its three fixed-seed samples, four runs side by side that took 3.9 minutes on this eight-core machine (commit 8661c43's circuits). Its figures are printed, and signoff leaves its table and values in build/signoff/mixer.sim.top/spec (table.md, values.csv) with each run's deck and log beside them. Every target that simulates builds the GDS it needs first.
@@ -137,24 +126,24 @@ The benches are plain ngspice decks in benches/, with their measurement in scrip
 
 The project is judged by `signoff`, a sign-off command installed on the machine (`signoff help`), which the project needs and does not contain. `signoff run signoff/mixer.toml` simulates every bench at the corners of the specification, with fixed-seed mismatch where a row asks for it, and holds each figure to the limits in signoff/mixer.limits.toml, an unchanged copy of the locked limits. mixer_core, lo_network and lo_buffer are simulated there as their extracted layouts (parasitics = "c"), bias_mirror and cm_feedback as schematics. Each drawn block also has a configuration of its own, which checks it alone with Magic and KLayout DRC, netgen LVS, extraction and one row on a figure of that block: signoff/mixer_core.toml (the core's gain at RF 2 GHz), signoff/lo_network.toml (the phase error from 45 degrees at LO 500 MHz to 1 GHz into four buffer inputs) and signoff/lo_buffer.toml (the duty-cycle error at code 8, LO 1 GHz, into one quad's gates). The core's and the network's configurations each hold a planted layout slip that LVS must catch (an open coupling plate, a polyphase plate drawn on the wrong node). The last line of each run is the verdict, and only SIGNOFF PASS is signed off. While a row of the specification is still open the verdict is SIGNOFF OPEN; signoff/pending lists each open item, the specification's and the project's own, with its reason. CI (.ci/run) installs what it needs, prints that list and runs `make test`.
 
-`make test` starts the four configurations and the offset trim test together. To pay for the extracted LO path, the benches step coarser where that was shown to leave their figures in place: trim at 20 ps (the mismatch-off rejection within 0.4 dB of 10 ps), the model bench at 20 ps (gain and intercept within 0.02 dB), top, gain, lo_phase and the core's bench at 10 ps (within 0.01 dB and 1 ps of 5 ps), supply at 40 ps (the same current and levels as 20 ps) and the supply tone at reltol 3e-4 (within 0.1 dB of 1e-4 on its worst figures), each compared at tt or ss_cold with `signoff sim` on commit 76a1da3 and taking 0.5 to 0.8 of the time. The offset trim test runs the trim search alone, because it compares codes only. Its four runs took 2.9 minutes side by side with the LO path as schematics (commit 08cc262) against 9.8 minutes before.
+`make test` starts the four configurations and the offset trim test together. A whole-macro run costs about in proportion to its transistors, and the four buffers hold most of them, so lo_buffer's tails and mirror were drawn in one row of 10 um fingers, which takes its extraction from 234 to 179 transistors (a copy of the block bench with its parallel fingers merged into 49 devices ran in 43 s against 141 s). Every transient deck runs on ngspice's KLU solver, which took the same timepoints and iterations as the default sparse solver in 13% less time on the lo_phase deck; the noise bench keeps the sparse solver, because KLU breaks .noise. The benches step coarser where that was shown to leave their figures in place, each compared at tt with `signoff sim` before it was kept: top and gain at 20 ps (within 0.02 dB of 10 ps, the stack margin within 0.3 mV; on commit 6a947a5 with KLU), the supply tone at 40 ps (its worst figures within 0.3 dB of 20 ps with mismatch off, 72 to 74 dB against the 35 dB limit; on commit 6a947a5 with KLU), trim at 20 ps (the mismatch-off rejection within 0.4 dB of 10 ps), the model bench at 20 ps (gain and intercept within 0.02 dB), lo_phase and the core's bench at 10 ps (within 0.01 dB and 1 ps of 5 ps), supply at 40 ps (the same current and levels as 20 ps) and the supply tone at reltol 3e-4 (within 0.1 dB of 1e-4; commit 76a1da3). The offset trim test runs the trim search alone, because it compares codes only.
 
-Each bench's slowest run, from its first file to its last, and its time-out:
+Each bench's slowest run in the CI run of commit 9c520ca, from its first file to its last, and its time-out, at least 2.5 times that run:
 
 | bench | runs | slowest run | minutes |
 |---|---|---|---|
-| trim | 9, and 4 searches in the offset trim test | 26.9 min (CI run of commit 838c7fa); 43.5 min in the CI run of commit 10e0b35, on a loaded machine | 70 |
-| supply_tone | 9 | 27.0 min (CI run of commit 10e0b35), 15.0 min with the LO path as schematics | 70 |
-| model | 3, and 3 for the planted fault | not measured on the drawn LO path; 10.1 min with it as schematics | 45 |
-| gain | 3 | 15.2 min (CI run of commit 10e0b35) | 40 |
-| top | 12 | 8.8 min (CI run of commit 10e0b35) | 30 |
-| lo_phase | 12 | 6.8 min (CI run of commit 10e0b35) | 30 |
-| supply | 3, and 3 for the planted fault | not measured on the drawn LO path; 7.5 min at 20 ps with it as schematics | 30 |
+| trim | 9, and 4 searches in the offset trim test | 16.3 min | 70 |
+| model | 3, and 3 for the planted fault | 16.2 min | 45 |
+| supply_tone | 9 | 14.9 min | 70 |
+| supply | 3, and 3 for the planted fault | 8.4 min | 30 |
+| lo_phase | 12 | 5.9 min | 30 |
+| top | 12 | 4.7 min | 30 |
+| gain | 3 | 4.4 min | 40 |
 | cmfb, bias, noise | 3 each | under 0.5 min | default |
-| mixer_core (its own configuration) | 3 | 5.2 min | 15 |
-| lo_network (its own configuration) | 3 | 0.1 min | 1 |
-| lo_buffer (its own configuration) | 3 | 12.7 min (CI run of commit 10e0b35), 6.5 min (CI run of commit 838c7fa) | 35 |
+| mixer_core (its own configuration) | 3 | 2.5 min | 15 |
+| lo_network (its own configuration) | 3 | under 0.1 min | 1 |
+| lo_buffer (its own configuration) | 3 | 4.5 min | 35 |
 
-CI's time on the drawn LO path is not known. The CI run of commit 838c7fa failed in the offset trim test (its stage-two leak was then drawn into every buffer and moved Q by a code) and was stopped, and part of it kept running beside the CI run of commit 10e0b35 for that run's first 38 minutes at a load near 16 on eight cores, so neither gives CI's time here. The trim stage alone took about 40 minutes of the second run. The last complete CI run, on the LO path as schematics (commit 2d2d6b5), took 75.0 minutes here, over the 60 minutes that should bound CI on this machine.
+The first 15 minutes of that run shared the cores with the three block configurations and the offset trim test, so the trim runs there took up to 16 minutes against 10 alone. CI took 72.5 minutes on this eight-core machine: one minute of unit tests, 59 minutes for the whole macro's rows, with the block configurations and the offset trim test beside them, and 12.4 minutes for the whole macro's two planted faults, which signoff runs after the rows with most cores idle. That is over the 60 minutes that should bound CI here (ci_time in signoff/pending); the last CI run with the LO path as schematics (commit 2d2d6b5) took 75.0 minutes.
 
 Tools: ngspice, Icarus Verilog (iverilog -g2012, for the model), Magic, netgen, KLayout with its Python module, Python 3 with NumPy and pytest, GNU make and signoff. The datasheet plots use matplotlib, which CI does not need.
