@@ -50,7 +50,8 @@ def deck(folder):
     buffers = " ".join(f"v(xdut.{buffer}_{side})" for buffer in BUFFERS for side in "pn")
     lines = ["* model terms", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {ROOT}/cells/mixer_top.spice", f".include {ROOT}/benches/model_body.sp",
-             ".option num_threads=1", ".option klu", "* duty-cycle errors of a few 0.01% and a third-order product 40 dB down",
+             ".option num_threads=1", ".option klu",
+             "* duty-cycle errors of a few 0.01% and a third-order product 40 dB down",
              ".option reltol=1e-4", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
 
     # every term at the corner's own temperature and supply

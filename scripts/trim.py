@@ -139,7 +139,8 @@ def weights(folder, steps):
 
 def run_deck(folder, name, transients, conditions=None, extra=()):
     lines = [f"* trim {name}", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
-             f".include {ROOT}/cells/mixer_top.spice", f".include {ROOT}/benches/trim_body.sp", ".option num_threads=1", ".option klu",
+             f".include {ROOT}/cells/mixer_top.spice", f".include {ROOT}/benches/trim_body.sp",
+             ".option num_threads=1", ".option klu",
              "* dc shifts of a millivolt on outputs near 1.4 v", ".option reltol=1e-4",
              ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
     lines += draw_check_lines(name) + list(extra)
