@@ -44,6 +44,7 @@ set wr_vecnames
 set numdgt=12
 
 * rf 1.0 ghz
+* 20 ps holds both gains within 0.02 dB of 10 ps at tt
 tran 20p 250n 0 20p
 let lo_frequency = flo
 let if_frequency = fif

@@ -42,6 +42,7 @@ set wr_vecnames
 set numdgt=12
 alterparam flo=500e6
 reset
+* 40 ps holds the worst rejections within 0.3 dB of 20 ps at tt, mismatch off
 tran 40p 1.1u 0 40p
 wrdata supply_tone_500e6.txt v(vdd) v(bb_i_p) v(bb_i_n) v(bb_q_p) v(bb_q_n)
 
