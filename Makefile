@@ -16,9 +16,9 @@ SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(filter-out %.limits.toml,$
 
 .PHONY: test unit gds plot pn-table datasheet-plots signoff offset-trim top trim trim-resolution crossings mismatch clean
 
-# every configuration and the offset trim test's trim runs start together and share the cores
-test: unit gds
-	$(MAKE) -j$(words $(SIGNOFF_RUNS) offset-trim) $(SIGNOFF_RUNS) offset-trim
+# the unit tests, every configuration and the offset trim test's trim runs start together and share the cores
+test: gds
+	$(MAKE) -j$(words unit $(SIGNOFF_RUNS) offset-trim) unit $(SIGNOFF_RUNS) offset-trim
 
 unit:
 	$(PYTHON) -m pytest -q tests

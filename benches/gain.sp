@@ -44,8 +44,8 @@ set wr_vecnames
 set numdgt=12
 
 * rf 1.0 ghz
-* 20 ps holds both gains within 0.02 dB of 10 ps at tt
-tran 20p 250n 0 20p
+* 40 ps holds the gains within 0.01 dB (1 ghz) and 0.06 dB (2 ghz) of 20 ps at tt
+tran 20p 250n 0 40p
 let lo_frequency = flo
 let if_frequency = fif
 let rf_frequency = frf
@@ -56,7 +56,7 @@ wrdata gain_1g.txt v(rf_p) v(rf_n) v(bb_i_p) v(bb_i_n) v(bb_q_p) v(bb_q_n)
 alterparam flo=995e6
 alterparam frf=2.0e9
 reset
-tran 20p 250n 0 20p
+tran 20p 250n 0 40p
 let lo_frequency = flo
 let if_frequency = fif
 let rf_frequency = frf

@@ -37,24 +37,26 @@ cfilter_qn bb_q_n 0 1p
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
+* 20 ps below 1 ghz holds the phase errors within 0.03 deg of 10 ps at tt and two mismatch samples;
+* 1 ghz, where the edges are timed and 20 ps moved the phase error by 0.09 deg, keeps 10 ps
 alterparam flo=500e6
 reset
-tran 10p 50n 0 10p
+tran 10p 50n 0 20p
 wrdata lo_phase_500e6.txt v(xdut.lo0_p) v(xdut.lo0_n) v(xdut.lo45_p) v(xdut.lo45_n) v(xdut.lo90_p) v(xdut.lo90_n) v(xdut.lo135_p) v(xdut.lo135_n)
 
 alterparam flo=600e6
 reset
-tran 10p 50n 0 10p
+tran 10p 50n 0 20p
 wrdata lo_phase_600e6.txt v(xdut.lo0_p) v(xdut.lo0_n) v(xdut.lo45_p) v(xdut.lo45_n) v(xdut.lo90_p) v(xdut.lo90_n) v(xdut.lo135_p) v(xdut.lo135_n)
 
 alterparam flo=700e6
 reset
-tran 10p 50n 0 10p
+tran 10p 50n 0 20p
 wrdata lo_phase_700e6.txt v(xdut.lo0_p) v(xdut.lo0_n) v(xdut.lo45_p) v(xdut.lo45_n) v(xdut.lo90_p) v(xdut.lo90_n) v(xdut.lo135_p) v(xdut.lo135_n)
 
 alterparam flo=850e6
 reset
-tran 10p 50n 0 10p
+tran 10p 50n 0 20p
 wrdata lo_phase_850e6.txt v(xdut.lo0_p) v(xdut.lo0_n) v(xdut.lo45_p) v(xdut.lo45_n) v(xdut.lo90_p) v(xdut.lo90_n) v(xdut.lo135_p) v(xdut.lo135_n)
 
 alterparam flo=1000e6

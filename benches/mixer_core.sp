@@ -63,7 +63,8 @@ cfilter_qn bb_q_n 0 1p
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran 10p 250n 0 10p
+* 20 ps holds the gain within 0.02 dB of 10 ps at tt
+tran 10p 250n 0 20p
 let lo_frequency = flo
 let if_frequency = fif
 let rf_frequency = frf

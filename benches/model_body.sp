@@ -1,6 +1,6 @@
 * model: the real-number model's terms, probed on the macro's own instances
-.param flo=995e6 alo=0.5
-.param arf1=0 frf1=2.005e9 arf2=0 frf2=2.010e9
+.param flo=990e6 alo=0.5
+.param arf1=0 frf1=2.000e9 arf2=0 frf2=2.010e9
 .param ti3=1 ti2=0 ti1=0 ti0=0 tq3=1 tq2=0 tq1=0 tq0=0
 
 * supply and bias

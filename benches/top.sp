@@ -85,8 +85,9 @@ let if_frequency = fif
 let rf_frequency = frf
 print lo_frequency if_frequency rf_frequency vdsat_gm_i_1 vdsat_gm_i_2 vdsat_lower_i vdsat_upper_i vdsat_gm_q_1 vdsat_gm_q_2 vdsat_lower_q vdsat_upper_q > top_op.txt
 
-* 20 ps holds the gain within 0.01 dB and the stack margin within 0.3 mV of 10 ps at tt
-tran 20p 250n 0 20p
+* 40 ps holds the gain within 0.03 dB, the common mode within 0.1 mV and the stack margin within 1.3 mV
+* of 20 ps at tt and two mismatch samples, where the step error control takes about 50 ps
+tran 20p 250n 0 40p
 wrdata top.txt v(rf_p) v(rf_n) v(bb_i_p) v(bb_i_n) v(bb_q_p) v(bb_q_n) v(xdut.xcore.gm_i_p) v(xdut.xcore.gm_i_n) v(xdut.xcore.mid_i_p) v(xdut.xcore.mid_i_n) v(xdut.xcore.gm_q_p) v(xdut.xcore.gm_q_n) v(xdut.xcore.mid_q_p) v(xdut.xcore.mid_q_n) v(xdut.xcore.source_i_p) v(xdut.xcore.source_i_n) v(xdut.xcore.source_q_p) v(xdut.xcore.source_q_n)
 .endc
 .end

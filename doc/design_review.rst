@@ -66,7 +66,7 @@ Two more cases were worked against the architecture by reading it, with nothing 
      - medium
      - An IIP3 taken from gm_stage alone can read near 0 dBm while the whole path is limited by the switches, which carry only 40% of the tail. Two -20 dBm tones peak at 0.39 mA a side against 0.3 mA of switch current, and the switches' current-dependent source impedance distorts at 2 GHz well below that.
      - The model's third-order term is taken from a two-tone transient of mixer_core at RF 2 GHz with both quad levels switching and the filter load, at each corner, never from gm_stage alone. On the first cut's transistors that path gave -3.9 dBm at ss_cold, -2.5 dBm at tt and -1.1 dBm at ff_hot.
-     - iip3_rf_2g, from the model, at every corner. The model bench (scripts/model_bench.py) takes the third-order term from a two-tone transient of the whole macro at 2.005 and 2.010 GHz, -20 dBm a tone, with the extracted core, both levels switching and the filter load, and the model's own two-tone run prints model.iip3_dbm. The planted fault tests/faults/long_target_unit.patch raises cm_feedback's target, which starves the switches, and iip3_rf_2g catches it (doc/model_fault.rst).
+     - iip3_rf_2g, from the model, at every corner. The model bench (scripts/model_bench.py) takes the third-order term from a two-tone transient of the whole macro at 2.000 and 2.010 GHz (LO 990 MHz), -20 dBm a tone, with the extracted core, both levels switching and the filter load, and the model's own two-tone run prints model.iip3_dbm. The planted fault tests/faults/long_target_unit.patch raises cm_feedback's target, which starves the switches, and iip3_rf_2g catches it (doc/model_fault.rst).
    * - R9
      - medium
      - Supply-tone rejection measured with the LO at 500 MHz only can pass while 1 GHz fails, because the edge shift per volt of supply and the LO leakage into the RF source both grow with the LO frequency, by up to 12 dB on the budget.

@@ -12,7 +12,7 @@
 //                               duty error of each LO buffer at code 8, fraction of a period
 //   weight_i_b0_<lo> .. weight_i_b3_<lo>, weight_q_b0_<lo> .. weight_q_b3_<lo>
 //                               duty error per trim bit of lo0 (I) and lo45 (Q), signed fraction
-// with <lo> = 500m and 1g, the LO frequencies. The two-tone and gain runs hold code 8 at 995 MHz
+// with <lo> = 500m and 1g, the LO frequencies. The two-tone and gain runs hold code 8 at 990 MHz
 // and read the 1g duty errors but no weights, which multiply zero at code 8.
 // Figures are printed as "name = number".
 module mixer_model_tb;
@@ -21,12 +21,12 @@ module mixer_model_tb;
   localparam real P_LOR_DBM = -30.0;       // both LO rejection tones
   localparam real IF_LOR = 10e6;
   localparam real WINDOW_LOR = 100e-9;     // one period of IF_LOR
-  localparam real F_LO_TWO_TONE = 995e6;
-  localparam real F_TONE_1 = 2.005e9;
+  localparam real F_LO_TWO_TONE = 990e6;
+  localparam real F_TONE_1 = 2.000e9;
   localparam real F_TONE_2 = 2.010e9;
-  localparam real WINDOW_TWO_TONE = 200e-9; // one period of the 5 MHz spacing
-  localparam real F_GAIN = 2.0e9;          // single tone, IF 10 MHz
-  localparam real WINDOW_GAIN = 200e-9;    // whole periods of the LO and the IF
+  localparam real WINDOW_TWO_TONE = 100e-9; // one period of the 10 MHz spacing
+  localparam real F_GAIN = 2.0e9;          // single tone, IF 20 MHz
+  localparam real WINDOW_GAIN = 100e-9;    // whole periods of the LO and the IF
   localparam int LEAK_PERIODS = 2;
   localparam real SETTLE_TAUS = 16.0;      // exp(-16): below 1e-6 of the step response
   localparam real DUTY_LIMIT = 0.1;        // keeps the two levels' edges out of one step

@@ -77,8 +77,9 @@ def plot_spectrum(run, corner, png):
         axis.plot(frequencies / 1e6, levels, marker=".", linewidth=0.6, label=channel.upper())
     axis.set_xlabel("baseband frequency (MHz)")
     axis.set_ylabel("output amplitude (dBV)")
-    axis.set_title(f"Output, two tones at 2.005 and 2.010 GHz, {model_bench.TWO_TONE_DBM} dBm each, "
-                   f"LO 995 MHz, {corner}", fontsize=9)
+    first, second = model_bench.TWO_TONE
+    axis.set_title(f"Output, two tones at {first / 1e9:.3f} and {second / 1e9:.3f} GHz, {model_bench.TWO_TONE_DBM} dBm "
+                   f"each, LO {model_bench.TWO_TONE_LO / 1e6:.0f} MHz, {corner}", fontsize=9)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout()

@@ -12,21 +12,23 @@ from baseband import CHANNELS, differential, if_window, run_folder
 ROOT = Path(__file__).resolve().parent.parent
 
 # conversion gain at two rf frequencies below 2 ghz fixes the model's gain and rf pole;
-# 2 ghz itself is left for the comparison, with one tone at the same level
-GAIN_POINTS = {"1g": (1.0e9, 505e6), "1g5": (1.5e9, 745e6)}
-COMPARISON = (2.0e9, 995e6)
-GAIN_IF = 10e6
-TWO_TONE = (2.005e9, 2.010e9)
-TWO_TONE_LO = 995e6
+# 2 ghz itself is left for the comparison, with one tone at the same level. every lo, rf and if
+# below, and the two-tone spacing, has a whole number of periods in 100 ns, so one window of 100 ns
+# after the settling reads them all: an if of 20 mhz, and the two tones 10 mhz apart
+GAIN_POINTS = {"1g": (1.0e9, 490e6), "1g5": (1.5e9, 740e6)}
+COMPARISON = (2.0e9, 990e6)
+GAIN_IF = 20e6
+TWO_TONE = (2.000e9, 2.010e9)
+TWO_TONE_LO = 990e6
 TWO_TONE_DBM = -20
 SINGLE_DBM = -30
 SETTLE = 50e-9
-LENGTH = 200e-9
+LENGTH = 100e-9
 # the model's intercept, read as on the transistors, must land within this of theirs
 IIP3_TOLERANCE = 0.1
 
 # the model runs at code 8 only, where its trim weights multiply zero, so this bench takes none;
-# its duty errors are read at the comparison's lo of 995 mhz and stand for the 1g terms
+# its duty errors are read at the comparison's lo of 990 mhz and stand for the 1g terms
 BUFFERS = ("lo0", "lo45", "lo90", "lo135")
 DUTY_LABEL = "1g"
 
@@ -41,8 +43,9 @@ def tone_lines(lo, tones, record, saved):
     for index, (frequency, dbm) in enumerate(tones, 1):
         lines += [f"alterparam frf{index}={frequency:.9g}", f"alterparam arf{index}={amplitude(dbm):.9g}"]
     lines += [f"alterparam arf{index}=0" for index in range(len(tones) + 1, 3)]
-    # 20 ps steps read gain and intercept within 0.02 dB of 10 ps
-    return lines + ["reset", f"tran 20p {(SETTLE + LENGTH) * 1e9:.0f}n 0 20p", f"wrdata {record} {saved}"]
+    # 40 ps steps with reltol 3e-4 read the intercept within 0.01 dB and the transistor gain within 0.05 dB
+    # of 20 ps with 1e-4 (tt), in half the timepoints
+    return lines + ["reset", f"tran 20p {(SETTLE + LENGTH) * 1e9:.0f}n 0 40p", f"wrdata {record} {saved}"]
 
 
 def deck(folder):
@@ -52,7 +55,7 @@ def deck(folder):
              f".include {ROOT}/cells/mixer_top.spice", f".include {ROOT}/benches/model_body.sp",
              ".option num_threads=1", ".option klu",
              "* duty-cycle errors of a few 0.01% and a third-order product 40 dB down",
-             ".option reltol=1e-4", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
+             ".option reltol=3e-4", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
 
     # every term at the corner's own temperature and supply
     lines += ["ac dec 20 1meg 2g", "let z_i = mag(v(bb_i_p) - v(bb_i_n))", "let z_q = mag(v(bb_q_p) - v(bb_q_n))",
@@ -174,7 +177,7 @@ def main():
     measure.run_ngspice(deck(folder))
 
     if_pole = output_pole(folder)
-    # both gain points are at an if of 10 mhz, so the model's low-if gain is read back through its if pole
+    # both gain points are at an if of 20 mhz, so the model's low-if gain is read back through its if pole
     low_frequency, rf_pole = fit_pole(rf_response(folder))
     low_frequency /= response(GAIN_IF, if_pole)
     rf_pole = min(rf_pole, 1e12)

@@ -141,7 +141,8 @@ def run_deck(folder, name, transients, conditions=None, extra=()):
     lines = [f"* trim {name}", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {ROOT}/cells/mixer_top.spice", f".include {ROOT}/benches/trim_body.sp",
              ".option num_threads=1", ".option klu",
-             "* dc shifts of a millivolt on outputs near 1.4 v", ".option reltol=1e-4",
+             "* dc shifts of a millivolt on outputs near 1.4 v; 3e-4 holds the rejections within 0.03 dB and the codes",
+             "* of 1e-4 (tt, two mismatch samples) in two thirds of the time", ".option reltol=3e-4",
              ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
     lines += draw_check_lines(name) + list(extra)
     for record, parameters, stop in transients:

@@ -93,10 +93,10 @@ def test_gain_at_low_if(build, tmp_path, run_name, figure):
 
 
 def test_gain_through_both_poles(build, tmp_path):
-    # one tone at 2 GHz to an IF of 10 MHz: 3 GHz and 20 MHz poles take 1.58 dB and 0.97 dB
-    terms = ideal_terms(gain_db=10.0, rf_pole_hz=3e9, if_pole_hz=20e6)
+    # one tone at 2 GHz to an IF of 20 MHz: 3 GHz and 40 MHz poles take 1.58 dB and 0.97 dB
+    terms = ideal_terms(gain_db=10.0, rf_pole_hz=3e9, if_pole_hz=40e6)
     figures = run(build, tmp_path, terms, "gain")
-    expected = 10.0 - 10 * math.log10(1 + (2e9 / 3e9) ** 2) - 10 * math.log10(1 + (10e6 / 20e6) ** 2)
+    expected = 10.0 - 10 * math.log10(1 + (2e9 / 3e9) ** 2) - 10 * math.log10(1 + (20e6 / 40e6) ** 2)
     # seen: 0.002 dB low
     assert figures["gain_2g_db"] == pytest.approx(expected, abs=0.03)
 

@@ -45,7 +45,7 @@ def square(time, frequency, lag, duty):
 
 def write_tones(path, tones, outputs, buffers=None):
     """tones: (frequency, amplitude) across the termination; outputs: per channel, (frequency,
-    amplitude) lines of the differential baseband; buffers: duty error per buffer, at 995 MHz."""
+    amplitude) lines of the differential baseband; buffers: duty error per buffer, at the comparison's LO."""
     time = record_time()
     source = sum(amplitude * np.sin(2 * np.pi * frequency * time) for frequency, amplitude in tones)
     names, columns = ["time", "v(rf_p)", "v(rf_n)"], [time, 0.5 * source, -0.5 * source]
@@ -113,10 +113,10 @@ def test_single_tone_takes_the_worse_channel(tmp_path, scales):
     bench_folder(tmp_path, scales=scales)
     rf, lo = model_bench.COMPARISON
     assert model_bench.single_tone(tmp_path / "gain_2g.txt", rf, lo) == pytest.approx(
-        transistor_gain(rf, 10e6), rel=1e-4)
+        transistor_gain(rf, model_bench.GAIN_IF), rel=1e-4)
     gains = model_bench.rf_response(tmp_path)
     for label, (rf, lo) in model_bench.GAIN_POINTS.items():
-        assert gains[rf] == pytest.approx(transistor_gain(rf, 10e6), rel=1e-4)
+        assert gains[rf] == pytest.approx(transistor_gain(rf, model_bench.GAIN_IF), rel=1e-4)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -173,9 +173,10 @@ def test_two_tone_known_answer(tmp_path, iip3):
     bench_folder(tmp_path, iip3=iip3)
     figures = model_bench.two_tone(tmp_path)
     first = model_bench.TWO_TONE[0]
+    wanted = abs(first - 2 * model_bench.TWO_TONE_LO)
     for channel, (gain, intercept) in figures.items():
         scale = {"i": 1.0, "q": 1.05}[channel]
-        assert gain == pytest.approx(0.8 * transistor_gain(first, 15e6, scale), rel=1e-4)
+        assert gain == pytest.approx(0.8 * transistor_gain(first, wanted, scale), rel=1e-4)
         assert intercept == pytest.approx(iip3[channel], abs=1e-3)
 
 
@@ -192,7 +193,9 @@ def test_two_tone_garbled_record(tmp_path):
 def test_two_tone_short_record(tmp_path):
     bench_folder(tmp_path)
     path = tmp_path / "two_tone.txt"
-    path.write_text("\n".join(path.read_text().splitlines()[:20000]) + "\n")
+    # the record stops two thirds of the way into the window
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:len(lines) * 2 // 3]) + "\n")
     with pytest.raises(ValueError, match="outside the record"):
         model_bench.two_tone(tmp_path)
 
@@ -268,7 +271,7 @@ def run_bench(folder, monkeypatch, capsys, records=bench_folder, **options):
                                           ({"i": -6.5, "q": -4.0}, {"i": 1.1, "q": 1.0})])
 def test_bench_known_answer(tmp_path, monkeypatch, capsys, iip3, scales):
     printed = run_bench(tmp_path, monkeypatch, capsys, iip3=iip3, scales=scales)
-    expected_gain = 20 * math.log10(transistor_gain(model_bench.COMPARISON[0], 10e6))
+    expected_gain = 20 * math.log10(transistor_gain(model_bench.COMPARISON[0], model_bench.GAIN_IF))
     assert printed["transistor_gain_2g_db"] == pytest.approx(expected_gain, abs=1e-3)
     assert printed["transistor_iip3_dbm"] == pytest.approx(-6.5, abs=1e-3)
     assert printed["rf_pole_ghz"] == pytest.approx(RF_POLE / 1e9, rel=1e-3)
@@ -304,7 +307,7 @@ def test_bench_record_without_buffers(tmp_path, monkeypatch, capsys):
     def records(folder):
         bench_folder(folder)
         rf, lo = model_bench.COMPARISON
-        write_tones(folder / "gain_2g.txt", [(rf, 0.01)], {"i": [(10e6, 0.01)], "q": [(10e6, 0.01)]})
+        write_tones(folder / "gain_2g.txt", [(rf, 0.01)], {"i": [(20e6, 0.01)], "q": [(20e6, 0.01)]})
     with pytest.raises(ValueError, match=r"no vector 'v\(xdut\.lo0_p\)'"):
         run_bench(tmp_path, monkeypatch, capsys, records=records)
 
@@ -334,12 +337,12 @@ def test_deck_tones(tmp_path, monkeypatch):
     runs = dict(transients(model_bench.deck(tmp_path)))
     single, two = model_bench.amplitude(-30), model_bench.amplitude(-20)
     assert list(runs) == ["gain_1g.txt", "gain_1g5.txt", "gain_2g.txt", "two_tone.txt"]
-    for name, (rf, lo) in [("gain_1g.txt", (1.0e9, 505e6)), ("gain_1g5.txt", (1.5e9, 745e6)),
-                           ("gain_2g.txt", (2.0e9, 995e6))]:
+    for name, (rf, lo) in [("gain_1g.txt", (1.0e9, 490e6)), ("gain_1g5.txt", (1.5e9, 740e6)),
+                           ("gain_2g.txt", (2.0e9, 990e6))]:
         assert runs[name]["flo"] == pytest.approx(lo) and runs[name]["frf1"] == pytest.approx(rf)
         assert runs[name]["arf1"] == pytest.approx(single, rel=1e-6) and runs[name]["arf2"] == 0
     tones = runs["two_tone.txt"]
-    assert (tones["frf1"], tones["frf2"], tones["flo"]) == pytest.approx((2.005e9, 2.010e9, 995e6))
+    assert (tones["frf1"], tones["frf2"], tones["flo"]) == pytest.approx((2.000e9, 2.010e9, 990e6))
     assert tones["arf1"] == pytest.approx(two, rel=1e-6) and tones["arf2"] == pytest.approx(two, rel=1e-6)
     # the buffers are saved where the duty errors are read
     assert "v(xdut.lo135_n)" in next(line for line in (tmp_path / "model_terms.sp").read_text().splitlines()

@@ -41,7 +41,7 @@ The macro has no logic. The trim word is a static pin word, buffered by inverter
 
 model/mixer_model.sv is a real-number SystemVerilog model of the macro, run in Icarus Verilog (-g2012) by its bench model/mixer_model_tb.sv and by scripts/model.py. Each channel is a first-order RF pole, a transconductor y = a1 (v - (4/3) v^3 / vip3^2), commutation by the product of the lower and upper square waves with each buffer's duty-cycle error (the lower one moved by the trim word through its weight per bit, the trim decode written as logic), and a first-order output pole. Its terms come from the transistors at the same corner and seed, probed on the macro's own instances.
 
-The model bench (scripts/model_bench.py) fits the gain and RF pole to the conversion gain at RF 1.0 and 1.5 GHz (one tone at -30 dBm, IF 10 MHz) and reads the output pole from the output impedance. The intercept A is read from a two-tone run at 2.005 and 2.010 GHz with tones of amplitude a (-20 dBm each). That reading holds the cubic's own compression, so the model's small-signal intercept is vip3^2 = h1 h2 A^2 / r + (h1^2 + 2 h2^2) a^2, where h1 and h2 are the RF pole's response at the two tones and r is the output pole's response at the wanted IF (15 MHz) over that at the product's (10 MHz). Without the poles this is A^2 + 3 a^2. The model, run at -20 dBm, then gives the transistors' intercept (iip3_rf_2g), and the bench fails if the two differ by more than 0.1 dB. The gain is compared at RF 2.0 GHz with one tone at -30 dBm, the model against a single-tone transient of the macro (model_gain_agreement). The bench's model runs hold code 8, where the trim weights multiply zero, so it takes no trim terms, and its duty-cycle errors are read in the 2 GHz transient.
+The model bench (scripts/model_bench.py) fits the gain and RF pole to the conversion gain at RF 1.0 and 1.5 GHz (one tone at -30 dBm, IF 20 MHz) and reads the output pole from the output impedance. The intercept A is read from a two-tone run at 2.000 and 2.010 GHz, LO 990 MHz, with tones of amplitude a (-20 dBm each). That reading holds the cubic's own compression, so the model's small-signal intercept is vip3^2 = h1 h2 A^2 / r + (h1^2 + 2 h2^2) a^2, where h1 and h2 are the RF pole's response at the two tones and r is the output pole's response at the wanted IF (20 MHz) over that at the product's (10 MHz). Without the poles this is A^2 + 3 a^2. The model, run at -20 dBm, then gives the transistors' intercept (iip3_rf_2g), and the bench fails if the two differ by more than 0.1 dB. The gain is compared at RF 2.0 GHz (LO 990 MHz, IF 20 MHz) with one tone at -30 dBm, the model against a single-tone transient of the macro (model_gain_agreement). The bench's model runs hold code 8, where the trim weights multiply zero, so it takes no trim terms, and its duty-cycle errors are read in the 2 GHz transient. Every LO, RF and IF of the bench, and the 10 MHz spacing of the two tones, has a whole number of periods in 100 ns, so each transient is 50 ns of settling and one 100 ns window.
 
 The trim bench probes the duty-cycle errors and the trim weights in its own search deck at 27 C and 1.8 V, runs the model at all sixteen codes and prints code_step against its own choice (trim_code_agreement). The weight per bit is taken at the buffer outputs that drive the quad gates: the duty step of each lower buffer from code 4 to code 12 (bit 3 alone) in the search transient sets the scale, and the one-hot operating points of the trimmed stage set the ratio of the bits. The stage's own slope at its zero crossing would overstate the step, because the limiting stages and the AC-coupled output pass only part of it.
 
