@@ -15,8 +15,9 @@ xmirror ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=
 * about 35 uA into the stack charges the coupling caps within 20 ns of power-up
 xcm_sink cm_mirror ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * wide pmos, so the source keeps 0.2 V at ss, -40 C and 1.71 V
-xcm_load cm_mirror cm_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xcm_source cm_bias cm_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+* 4 um fingers, the mirror in the middle of its row
+xcm_load cm_mirror cm_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcm_source cm_bias cm_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 * same current density as the first pair, a third of the tail density below it
 xcm_pair cm_bias cm_bias cm_tail vss sky130_fd_pr__nfet_01v8_lvt w=2.24 l=0.25 nf=1 ad=0.6496 as=0.6496 pd=5.06 ps=5.06
 xcm_tail cm_tail cm_tail vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06

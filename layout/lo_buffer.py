@@ -150,11 +150,12 @@ def rows():
         bottom = shielded([f"stage2_{side}"], "bottom") + cells + ["vss"]
         made[f"steer_{side}"] = make_row(f"steer_{side}", "n", 420, 150, islands, top, bottom, "vss")
 
-    # replica stack: pmos loads, nmos sink and tail, replica pair
+    # replica stack: pmos loads, nmos sink and tail, replica pair. the pmos row carries only static
+    # bias, so it takes 4 um fingers: half the devices for the simulation to evaluate
     strips = ["vdd"]
-    for net in ["cm_bias"] * 4 + ["cm_mirror"] * 2 + ["cm_bias"] * 4:
+    for net in ["cm_bias"] * 2 + ["cm_mirror"] + ["cm_bias"] * 2:
         strips += [net, "vdd"]
-    made["replica_p"] = make_row("replica_p", "p", 2000, 1000, [(strips, ["cm_mirror"] * (len(strips) - 1))],
+    made["replica_p"] = make_row("replica_p", "p", 4000, 1000, [(strips, ["cm_mirror"] * (len(strips) - 1))],
                                  plain("cm_mirror", "cm_bias"), plain("vdd"), "vdd", {"cm_mirror": "top"})
     strips = ["vss"]
     for _ in range(6):
