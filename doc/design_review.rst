@@ -115,7 +115,7 @@ The first cut, with every block as schematic transistors, was reviewed by readin
    * - C6
      - medium
      - The trim bench took 10 to 20 minutes a run on an eight-core machine, against its own 20-minute limit, and the whole CI took over 35 minutes.
-     - The trim bench simulates about 1 us a run, reltol 1e-4 stands only in the benches that measure millivolts, and each bench's minutes is at least 2.5 times its slowest measured run.
+     - The trim bench simulates about 1 us a run, a reltol below the default stands only in the benches that measure millivolts (3e-4 in trim, the model bench and the supply tone), and each bench's minutes is at least 2.5 times its slowest measured run.
      - The README's table of each bench's measured time and the whole CI's wall time.
    * - C7
      - medium
@@ -246,7 +246,7 @@ The Layout, Views and Integration figures sections of the architecture and its C
      - high
      - Two planted circuit faults and the offset trim test's stage-two cases patch the schematics of cm_feedback and lo_buffer. Once those blocks are simulated from their extraction the patches no longer reach the simulation.
      - A patch on a drawn block also edits its layout script and rebuilds the GDS, or the slip moves to a net of mixer_top.
-     - The offset trim test's two stage-two cases now make xbuf0 a drawn copy of the buffer, lo_buffer_leak, with the leak resistor from stage2_p to a leak pin in its own schematic and layout script, and the test copies every block's GDS and runs make gds in each copy, so the extracted copy carries the leak and the other three buffers stay as drawn. A first form of the cases drew the leak into layout/lo_buffer.py itself, so every buffer carried it with its pin open, and in the CI run of commit 838c7fa that moved Q by one code in both cases; on the first drawing (make offset-trim on commit 2dd39c4) it had moved I by -3 and -7 with Q still. In the CI run of commit 9c520ca, with the buffer's tails redrawn and the copies' schematics following them, the two stage-two cases moved I by -2 and -6 codes on transistors and in the model, with Q still, and both planted faults of the whole macro were caught. The cm_feedback fault still patches a schematic, which reaches the simulation while cm_feedback is not drawn.
+     - The offset trim test's two stage-two cases now make xbuf0 a drawn copy of the buffer, lo_buffer_leak, with the leak resistor from stage2_p to a leak pin in its own schematic and layout script, and the test copies every block's GDS and runs make gds in each copy, so the extracted copy carries the leak and the other three buffers stay as drawn. A first form of the cases drew the leak into layout/lo_buffer.py itself, so every buffer carried it with its pin open, and in the CI run of commit 838c7fa that moved Q by one code in both cases; on the first drawing (make offset-trim on commit 2dd39c4) it had moved I by -3 and -7 with Q still. In the CI run of commit 9c520ca, with the buffer's tails redrawn and the copies' schematics following them, the two stage-two cases moved I by -2 and -6 codes on transistors and in the model, with Q still, and both planted faults of the whole macro were caught; the same in the CI run of commit b9f27bd, with the replica's pmos row redrawn in the buffer and in both copies' schematics. The cm_feedback fault still patches a schematic, which reaches the simulation while cm_feedback is not drawn.
    * - F2
      - high
      - The whole macro's LVS fails while cells/mixer_top.spice holds its 22 estimated wire-load capacitors, which cannot be drawn.
@@ -256,7 +256,7 @@ The Layout, Views and Integration figures sections of the architecture and its C
      - high
      - About 400 of CI's 407 core-minutes are whole-macro runs, so an extracted LO path a third more costly takes CI to about 63 minutes, over the 60-minute bound here.
      - The drawn blocks' cost is paid for by savings in the benches, the configurations run side by side, and the time-outs follow the new measured runs.
-     - Partly covered. The CI run of commit 9c520ca on a fresh clone, with mixer_core, lo_network and lo_buffer extracted, took 72.5 minutes here, against 75.0 minutes for the last run with the LO path as schematics (commit 2d2d6b5), so the extracted LO path is paid for but the 60-minute bound is not met (ci_time in signoff/pending). What paid for it: lo_buffer's tails and mirror in one row of 10 um fingers (179 transistors a buffer in its extraction against 234), KLU in every transient deck, top and gain at 20 ps and the supply tone at 40 ps, each compared at tt before it was kept, beside the earlier steps (trim and model at 20 ps, lo_phase and the core's bench at 10 ps, supply at 40 ps, the supply tone at reltol 3e-4) and the offset trim test's search-only runs; all configurations run side by side, and every time-out is at least 2.5 times its bench's slowest run in that CI run (the README's bench table). The whole macro's rows took 59 minutes of it and its two planted faults 12.4 minutes, which signoff runs after the rows with most cores idle.
+     - Covered. The CI run of commit b9f27bd on a fresh clone, with mixer_core, lo_network and lo_buffer extracted, took 53.0 minutes here, against 72.5 minutes for commit 9c520ca and 75.0 minutes for the last run with the LO path as schematics (commit 2d2d6b5). What paid for it: lo_buffer's tails and mirror in one row of 10 um fingers and its replica's pmos row in 4 um fingers (169 transistors a buffer in its extraction against 234), KLU in every transient deck, and each bench's step and tolerance set where a comparison at tt showed its figures in place (the README's Sign-off section lists each): trim at reltol 3e-4, the model bench at 40 ps and 3e-4 with one 100 ns window, top and gain at 40 ps, lo_phase at 20 ps below 1 GHz, supply at 80 ps, the block benches of lo_buffer and the core at 5 and 20 ps; the offset trim test runs searches only, the unit tests, all configurations and the offset trim test run side by side, the whole macro's own rows are listed longest bench first, and every time-out is at least 2.5 times its bench's slowest run in that CI run (the README's bench table). The whole macro's rows ended 47.4 minutes in, and its two planted faults took 5.7 minutes after them.
    * - F4
      - medium
      - mixer_core brought all sixteen signal ports out of one edge, so with the buffers on that edge the baseband, tail and bleed nets would run past the buffer row, and a network leaving in phase order must cross one LO pair over another.

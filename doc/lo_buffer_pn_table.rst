@@ -13,7 +13,7 @@ It exits with status 1 while an entry is outside its limit, which the second tab
 Drawn layout
 ------------
 
-The tables below were printed by that command from the extraction of ``signoff run signoff/lo_buffer.toml`` on the layout of commit e0615de (extracted layout, SIGNOFF PASS), in which the stages follow each other up the block, the trim switches sit beside the third pair (Wiring capacitance of the first drawn lo_buffer), and the tails and the mirror share one row of 10 um fingers. The second stage matches within 0.1% in total and 2.9% to vss, and gate1, stage1, drive, out and in are within 1.6%. Six entries of four pairs are outside 2%: gate2 to vss (3.8%, 0.57 fF more on the p net), stage2 to vss (2.9%, 0.56 fF more on the n net), stage3 (2.7% in total and 2.4% to vss, both higher on the p net) and source1 (2.5% in total and 2.1% to vss, 1.17 and 0.65 fF higher on the p net). On the layout of commit 0ffc47d, with the tails in two rows of 5 um fingers, the same entries stood within 0.1% of these, source1 at 2.4% in total and 2.0% to vss, and only source1 and in moved when the tails were redrawn. The differences are about as large in fF as on the first drawing (0.37 fF on gate2 and 0.33 fF on stage3 to vss, then within 2%), but the totals are smaller, so the same difference is a larger share. Each pair row carries one gate strap above its fingers and one below, and the net on the lower strap carries about 0.6 fF more to vss. The lower strap is gate2_p in the second pair and stage3_p in the output pair, but stage2_n in the third pair, so the excesses alternate in sign along the chain. With the lower strap on the n net of every pair (commit 6083cc8) the duty-cycle error at code 8 was 0.074% at tt, from a diagnostic copy of the block bench (not kept) run with ngspice on that commit's extraction. With the alternation it is 0.007% at tt, 0.024% at ss_cold and -0.009% at ff_hot in the run above, against 0.052% at tt on the first drawing. In the second table the mirrored couplings differ by 0.27 fF (stage3_p into drive_p 1.48 fF, stage3_n into drive_n 1.74 fF), 0.29 fF (stage3_p into drive_n 0.27 fF, stage3_n into drive_p 0.56 fF) and 0.02 fF into out (1.87 and 1.85 fF).
+The tables below were printed by that command from the extraction of ``signoff run signoff/lo_buffer.toml`` on the layout of commit eb5a71e (extracted layout, SIGNOFF PASS), in which the stages follow each other up the block, the trim switches sit beside the third pair (Wiring capacitance of the first drawn lo_buffer), the tails and the mirror share one row of 10 um fingers, and the replica's pmos row has 4 um fingers. On the layout before it (commit e0615de), with that row in 2 um fingers, only source1 and in differed, each net by at most 0.27 fF and each mismatch by at most 0.2 points. The second stage matches within 0.1% in total and 2.9% to vss, and gate1, stage1, drive, out and in are within 1.6%. Six entries of four pairs are outside 2%: gate2 to vss (3.8%, 0.57 fF more on the p net), stage2 to vss (2.9%, 0.56 fF more on the n net), stage3 (2.7% in total and 2.4% to vss, both higher on the p net) and source1 (2.5% in total and 2.1% to vss, 1.17 and 0.65 fF higher on the p net). On the layout of commit 0ffc47d, with the tails in two rows of 5 um fingers, the same entries stood within 0.1% of these, source1 at 2.4% in total and 2.0% to vss, and only source1 and in moved when the tails were redrawn. The differences are about as large in fF as on the first drawing (0.37 fF on gate2 and 0.33 fF on stage3 to vss, then within 2%), but the totals are smaller, so the same difference is a larger share. Each pair row carries one gate strap above its fingers and one below, and the net on the lower strap carries about 0.6 fF more to vss. The lower strap is gate2_p in the second pair and stage3_p in the output pair, but stage2_n in the third pair, so the excesses alternate in sign along the chain. With the lower strap on the n net of every pair (commit 6083cc8) the duty-cycle error at code 8 was 0.074% at tt, from a diagnostic copy of the block bench (not kept) run with ngspice on that commit's extraction. With the alternation it is 0.010% at tt, 0.031% at ss_cold and -0.011% at ff_hot in the run above, whose bench steps at 5 ps (0.007%, 0.024% and -0.009% on commit e0615de with 1 ps steps, where 5 ps gave 0.010% at tt), against 0.052% at tt on the first drawing. In the second table the mirrored couplings differ by 0.27 fF (stage3_p into drive_p 1.48 fF, stage3_n into drive_n 1.74 fF), 0.29 fF (stage3_p into drive_n 0.27 fF, stage3_n into drive_p 0.56 fF) and 0.02 fF into out (1.87 and 1.85 fF).
 
 .. list-table::
    :header-rows: 1
@@ -55,15 +55,15 @@ The tables below were printed by that command from the extraction of ``signoff r
      - yes
    * - source1
      - total
-     - 47.12
-     - 45.94
+     - 47.39
+     - 46.21
      - -1.17
      - 2.5
      - no
    * - source1
      - to vss
-     - 30.65
-     - 30.00
+     - 30.83
+     - 30.18
      - -0.65
      - 2.1
      - no
@@ -139,17 +139,17 @@ The tables below were printed by that command from the extraction of ``signoff r
      - yes
    * - in
      - total
-     - 33.34
-     - 33.26
-     - -0.08
+     - 33.55
+     - 33.48
+     - -0.07
      - 0.2
      - yes
    * - in
      - to vss
-     - 14.12
-     - 14.02
-     - -0.09
-     - 0.6
+     - 14.30
+     - 14.18
+     - -0.12
+     - 0.8
      - yes
 
 .. list-table::

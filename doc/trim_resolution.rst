@@ -1,7 +1,7 @@
 Trim bench resolution
 =====================
 
-The trim bench's figures rest on DC shifts of one to two millivolts on outputs near 1.4 V. It runs at reltol 1e-4 with a 20 ps step limit (10 ps before the LO path was drawn), takes the tone-off level on both sides of the LO-frequency tones so that a slow drift cancels, and searches with the LO-frequency tone offset by a 20 MHz beat. With mismatch off, the LO rejection it reports is the sum of the bench's own error and whatever systematic leakage the circuit has.
+The trim bench's figures rest on DC shifts of one to two millivolts on outputs near 1.4 V. It runs at reltol 3e-4 (1e-4 until commit 1003ee2) with a 20 ps step limit (10 ps before the LO path was drawn), takes the tone-off level on both sides of the LO-frequency tones so that a slow drift cancels, and searches with the LO-frequency tone offset by a 20 MHz beat. With mismatch off, the LO rejection it reports is the sum of the bench's own error and whatever systematic leakage the circuit has.
 
 ``make trim-resolution`` runs the bench at tt with mismatch off twice. The first run uses the schematic of mixer_core (``--schematic``), whose p and n sides are alike by construction, so what it reports is the bench's own floor; this is the resolution that must lie above 60 dB. The second run uses the extracted core, so it adds the drawn core's systematic leakage, a figure of the circuit.
 
@@ -40,3 +40,5 @@ With lo_network and the first drawing of lo_buffer extracted as well (the same c
 
 ``make trim-resolution`` ran whole on commit e0615de, the second drawing with its tails in one row of 10 um fingers, every transient deck on KLU, side by side with ``make crossings`` and ``make mismatch`` at a load near 17 on eight cores. The schematic half (every block as its schematic) gives 72.9 and 82.1 dB at 500 MHz and 75.0 and 66.8 dB at 1 GHz (I and Q), code 8 on both, so the bench's floor is 66.8 dB, above the 60 dB it must show. The extracted half (mixer_core, lo_network and lo_buffer extracted) gives 48.8 and 49.7 dB at 500 MHz and 49.7 and 51.4 dB at 1 GHz, code 8 on both with the model's optimum at 8, so the drawn LO path and core leave a systematic residual of 48.8 dB, 14 dB above the 35 dB stretch figure. The four buffers show duty-cycle errors of -0.043 to -0.050% at 500 MHz and -0.019 to -0.031% at 1 GHz at code 8, all of one sign, and a step from code 4 to code 12 of 1.17% at 500 MHz and 1.62 to 1.70% at 1 GHz; on the first drawing they were 0.05 to 0.06% and 0.09 to 0.12%.
 
+
+The trim bench now runs at reltol 3e-4 in place of 1e-4, with the same 20 ps step. ``make trim-resolution`` ran whole on commit b9f27bd (the buffer's replica pmos row in 4 um fingers), the two halves one after the other, 13.2 minutes in all. The schematic half gives 70.8 and 84.8 dB at 500 MHz and 71.0 and 66.0 dB at 1 GHz (I and Q), code 8 on both, so the bench's floor is 66.0 dB against 66.8 dB at 1e-4, still above the 60 dB it must show. The extracted half gives 48.8 and 49.7 dB at 500 MHz and 49.8 and 51.3 dB at 1 GHz, code 8 on both with the model's optimum at 8: the drawn LO path and core leave a systematic residual of 48.8 dB, as at 1e-4 on commit e0615de.

@@ -67,41 +67,41 @@ mixer_core measures 124.6 um by 255.5 um (31,828 um2). The Q channel is drawn on
 
 lo_network measures 213.9 um by 60.7 um (12,993 um2). The Q chain is on the right and the I chain is its mirror. Each chain's RC-CR row and its polyphase row are each one array, mirrored about the row's middle with p and n swapped, between bands of m2 buses with vss shields, and a tap ring strapped on m1 surrounds the block. The eight phases leave across the top edge in the order p90_n, p90_p, p0_n, p0_p, p45_p, p45_n, p135_p, p135_n, facing the buffer row and through it the core's LO ports, and in_p, in_n and vss leave across the bottom edge. The eight phase nodes carry 25.87 to 26.77 fF (a spread of 0.89 fF against the 1 fF allowed) and every p/n pair matches within 0.7% (doc/lo_network_pn_table.rst).
 
-lo_buffer is drawn once and placed four times. It measures 99.6 um by 209.1 um (20,839 um2, above the architecture's area budget of 0.012 mm2). Its stages follow each other up the block so that the signal tracks stay short, each pair in ABBA with dummies, the trim units in one common-centroid row with dummies, the trim switches in two mirrored rows beside the third pair and the inverters away from the pairs. The tails and the mirror share one row of 10 um fingers, the widest that divides every tail, with the split first-stage tails alternating in its middle; its extraction holds 179 transistors, against 234 when the tails were two rows of 5 um fingers, and every whole-macro run evaluates four of it. The coupling capacitors and bias resistors are mirrored pairs. out_p and out_n leave across the top edge, and the LO inputs, supplies, ibias, vgate and the trim bits across the bottom. Its extraction matches stage two within 0.1% in total and 2.9% to vss, and four pairs have entries between 2.1% and 3.8% (doc/lo_buffer_pn_table.rst). Its wiring still slows the LO edge at the quad gates beyond the project's 150 ps (doc/failures/lo_edge_drawn_buffer.rst).
+lo_buffer is drawn once and placed four times. It measures 99.6 um by 211.1 um (21,038 um2, above the architecture's area budget of 0.012 mm2). Its stages follow each other up the block so that the signal tracks stay short, each pair in ABBA with dummies, the trim units in one common-centroid row with dummies, the trim switches in two mirrored rows beside the third pair and the inverters away from the pairs. The tails and the mirror share one row of 10 um fingers, the widest that divides every tail, with the split first-stage tails alternating in its middle, and the replica's pmos row, which carries only static bias, has 4 um fingers; its extraction holds 169 transistors, against 234 when the tails were two rows of 5 um fingers and 179 with that row in 2 um fingers, and every whole-macro run evaluates four of it. The coupling capacitors and bias resistors are mirrored pairs. out_p and out_n leave across the top edge, and the LO inputs, supplies, ibias, vgate and the trim bits across the bottom. Its extraction matches stage two within 0.1% in total and 2.9% to vss, and four pairs have entries between 2.1% and 3.8% (doc/lo_buffer_pn_table.rst). Its wiring still slows the LO edge at the quad gates beyond the project's 150 ps (doc/failures/lo_edge_drawn_buffer.rst).
 
 ## Results
 
 The reference manual, with ports, operating conditions, every row's minimum, typical and maximum at the sign-off corners with its view, the supply current at each corner and crossing, curves, the trim procedure and integration notes, is doc/datasheet.md.
 
-Every figure below comes from the CI run of commit 9c520ca on a fresh clone (.ci/run with an empty HOME, 72.5 minutes), where the four configurations passed every check but the open rows of signoff/pending. The transistor rows simulate mixer_core, lo_network and lo_buffer as their extracted layouts (capacitance only) and bias_mirror and cm_feedback as schematics with junction areas, with estimated wire loads on the nets between blocks; the model rows come from the real-number model with terms taken in the same runs. signoff's table calls these rows "met on the schematic" while any block of their bench is a schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high R and C) and ff_hot (ff, 1.89 V, 105 C, low R and C). Rows with mismatch use three fixed-seed samples at each corner, and the worst is given. The trim code is searched at 27 C and 1.8 V on each corner's process, passives and seed, and the rejection is recorded at the corner's own temperature and supply. The last column gives the same row with the LO path as schematics, from the CI run of commit 2d2d6b5, before lo_network and lo_buffer were drawn.
+Every figure below comes from the CI run of commit b9f27bd on a fresh clone (.ci/run with an empty HOME, 53.0 minutes), where the four configurations passed every check but the open rows of signoff/pending. The transistor rows simulate mixer_core, lo_network and lo_buffer as their extracted layouts (capacitance only) and bias_mirror and cm_feedback as schematics with junction areas, with estimated wire loads on the nets between blocks; the model rows come from the real-number model with terms taken in the same runs. signoff's table calls these rows "met on the schematic" while any block of their bench is a schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high R and C) and ff_hot (ff, 1.89 V, 105 C, low R and C). Rows with mismatch use three fixed-seed samples at each corner, and the worst is given. The trim code is searched at 27 C and 1.8 V on each corner's process, passives and seed, and the rejection is recorded at the corner's own temperature and supply. The last column gives the same row with the LO path as schematics, from the CI run of commit 2d2d6b5, before lo_network and lo_buffer were drawn. Against the CI run of commit 9c520ca (72.5 minutes, the buffer's replica row then in 2 um fingers and the benches at their earlier steps), the rows without mismatch moved by at most 0.06 dB, 0.02 deg and 0.03 ps (the buffer's own duty-cycle error by 0.008 points, its bench now at 5 ps), and the rows with mismatch by up to 7 dB: the supply tone's worst fell from 54.0 and 50.4 dB to 47.5 and 43.6 dB, the worst LO phase error with mismatch rose from 3.53 to 3.74 deg, and the LO rejection after trim moved from 38.4 and 35.7 dB to 39.8 and 35.5 dB. Each fixed seed draws its mismatch over the devices of the netlist, and the buffer's extraction now has ten fewer transistors, so the samples are other draws; the rows without mismatch show how little the benches' new steps and tolerances moved.
 
 | figure | limit | worst, drawn LO path and core | LO path as schematics |
 |---|---|---|---|
-| LO rejection after trim, LO 500 MHz | at least 26 dB | 38.4 dB (ss_cold, sample 1) | 38.2 dB |
-| LO rejection after trim, LO 1 GHz | at least 26 dB | 35.7 dB (ss_cold, sample 2) | 34.7 dB |
-| LO rejection after trim, stretch | at least 35 dB | 35.7 dB at 1 GHz (ss_cold, sample 2) | 34.7 dB, missed |
-| LO rejection at code 8, LO 500 MHz and 1 GHz | printed | 37.4 and 33.8 dB (ss_cold, sample 2) | 37.8 and 34.5 dB |
+| LO rejection after trim, LO 500 MHz | at least 26 dB | 39.8 dB (ss_cold, sample 3) | 38.2 dB |
+| LO rejection after trim, LO 1 GHz | at least 26 dB | 35.5 dB (ss_cold, sample 3) | 34.7 dB |
+| LO rejection after trim, stretch | at least 35 dB | 35.5 dB at 1 GHz (ss_cold, sample 3) | 34.7 dB, missed |
+| LO rejection at code 8, LO 500 MHz and 1 GHz | printed | 39.5 dB (ss_cold, sample 2) and 35.7 dB (ss_cold, sample 3) | 37.8 and 34.5 dB |
 | trim code against the model's optimum | at most 1 code | 1 code | 1 code |
-| conversion gain, RF 1.0 and 2.0 GHz | at least 5 dB | 9.52 and 8.62 dB (ff_hot) | 9.6 and 8.9 dB |
-| conversion gain, whole macro, RF 1.5 GHz | at least 5 dB | 9.13 dB (ff_hot), 10.90 dB at tt | 9.3 dB, 11.0 dB at tt |
-| conversion gain, core alone, RF 2.0 GHz | at least 5 dB | 7.68 dB (ff_hot) | 7.7 dB |
-| LO phase error, without and with mismatch | at most 4 deg | 3.32 and 3.53 deg (ff_hot) | 2.6 and 3.4 deg |
+| conversion gain, RF 1.0 and 2.0 GHz | at least 5 dB | 9.51 and 8.57 dB (ff_hot) | 9.6 and 8.9 dB |
+| conversion gain, whole macro, RF 1.5 GHz | at least 5 dB | 9.10 dB (ff_hot), 10.87 dB at tt | 9.3 dB, 11.0 dB at tt |
+| conversion gain, core alone, RF 2.0 GHz | at least 5 dB | 7.66 dB (ff_hot) | 7.7 dB |
+| LO phase error, without and with mismatch | at most 4 deg | 3.33 deg (ff_hot) and 3.74 deg (ff_hot, sample 1) | 2.6 and 3.4 deg |
 | LO edge at the quad gates, LO 1 GHz | at most 150 ps | 195.1 ps (ss_cold), missed and listed; 178.8 ps at tt | 139.7 ps |
-| supply-tone rejection, 1 and 10 MHz | at least 35 dB | 54.0 and 50.4 dB (ff_hot, sample 2) | 54.9 and 56.9 dB |
+| supply-tone rejection, 1 and 10 MHz | at least 35 dB | 47.5 and 43.6 dB (ff_hot, sample 2) | 54.9 and 56.9 dB |
 | supply current, LO at 1 GHz, tt | at most 17 mA | 14.91 mA | 14.96 mA |
 | common-mode loop phase margin | at least 45 deg | 67.3 deg (ss_cold) | 67.3 deg |
-| output common mode with mismatch, after power-up | 1.3 to 1.6 V | 1.356 to 1.535 V, 1.365 to 1.513 V | 1.351 to 1.550 V, 1.365 to 1.513 V |
-| stack margin over vdsat with mismatch | at least 0 mV | 97.7 mV (ss_cold, sample 3) | 97.7 mV |
+| output common mode with mismatch, after power-up | 1.3 to 1.6 V | 1.346 to 1.537 V, 1.365 to 1.513 V | 1.351 to 1.550 V, 1.365 to 1.513 V |
+| stack margin over vdsat with mismatch | at least 0 mV | 112.3 mV (ff_hot, sample 3) | 97.7 mV |
 | bias_mirror margin, buffer reference against 1/R | at least 50 mV, within 15% | 157.8 mV, -7.7 to +7.6% | the same |
 | IIP3, RF 2 GHz | at least -10 dBm | -3.95 dBm (ss_cold) | -3.47 dBm |
 | model against transistors, gain at RF 2 GHz, -30 dBm | at most 1 dB | 0.04 dB (ss_cold) | 0.03 dB |
 | DSB noise figure, stretch | at most 14 dB | 16.9 dB (ff_hot), missed | 16.9 dB, missed |
 | lo_network phase error into four buffer inputs (its own configuration) | at most 2.5 deg | 1.40 deg | not drawn then |
-| lo_buffer duty-cycle error at code 8, LO 1 GHz (its own configuration) | within 0.1% | 0.024% (ss_cold) | not drawn then |
+| lo_buffer duty-cycle error at code 8, LO 1 GHz (its own configuration) | within 0.1% | 0.031% (ss_cold) | not drawn then |
 
 The IIP3 figure is the model's, and the model bench requires it to lie within 0.1 dB of the transistors' two-tone reading at the probe level. The noise figure is an estimate, because ngspice has no periodic noise analysis. The noise bench holds both quads in one switching state with the gate levels from bias_mirror, leaves the LO buffers out, takes every device's noise from .noise (the kit's res_high_po is noisy there), and scales by pi^2/8 for square-wave commutation.
 
-The runs outside CI are recorded in doc/: the crossings of the specification's ranges (doc/crossings.rst, on the drawn LO path and core of commit e0615de: every row met but the LO edge time, 234.5 ps at the worst crossing), 30 mismatch samples of the trim rows at ss_cold on the same layouts (doc/mismatch.rst: lowest 32.8 dB at 500 MHz and 30.9 dB at 1 GHz after trim, above the 26 dB limit, with two and four seeds under the 35 dB stretch figure), the trim bench's resolution with mismatch off (doc/trim_resolution.rst: 66.8 dB with every block as its schematic, the bench's floor, and 48.8 dB with the core and LO path extracted, their systematic residual), the p/n table of the core's extraction (doc/mixer_core_pn_table.rst) and the slips tried for the model's planted fault (doc/model_fault.rst). The open items, each with its reason, are in signoff/pending.
+The runs outside CI are recorded in doc/: the crossings of the specification's ranges (doc/crossings.rst, on the drawn LO path and core of commit e0615de: every row met but the LO edge time, 234.5 ps at the worst crossing), 30 mismatch samples of the trim rows at ss_cold on the same layouts (doc/mismatch.rst: lowest 32.8 dB at 500 MHz and 30.9 dB at 1 GHz after trim, above the 26 dB limit, with two and four seeds under the 35 dB stretch figure), the trim bench's resolution with mismatch off (doc/trim_resolution.rst, make trim-resolution on commit b9f27bd at reltol 3e-4: 66.0 dB with every block as its schematic, the bench's floor, and 48.8 dB with the core and LO path extracted, their systematic residual), the p/n table of the core's extraction (doc/mixer_core_pn_table.rst) and the slips tried for the model's planted fault (doc/model_fault.rst). The open items, each with its reason, are in signoff/pending.
 
 ## Running
 
@@ -126,24 +126,34 @@ The benches are plain ngspice decks in benches/, with their measurement in scrip
 
 The project is judged by `signoff`, a sign-off command installed on the machine (`signoff help`), which the project needs and does not contain. `signoff run signoff/mixer.toml` simulates every bench at the corners of the specification, with fixed-seed mismatch where a row asks for it, and holds each figure to the limits in signoff/mixer.limits.toml, an unchanged copy of the locked limits. mixer_core, lo_network and lo_buffer are simulated there as their extracted layouts (parasitics = "c"), bias_mirror and cm_feedback as schematics. Each drawn block also has a configuration of its own, which checks it alone with Magic and KLayout DRC, netgen LVS, extraction and one row on a figure of that block: signoff/mixer_core.toml (the core's gain at RF 2 GHz), signoff/lo_network.toml (the phase error from 45 degrees at LO 500 MHz to 1 GHz into four buffer inputs) and signoff/lo_buffer.toml (the duty-cycle error at code 8, LO 1 GHz, into one quad's gates). The core's and the network's configurations each hold a planted layout slip that LVS must catch (an open coupling plate, a polyphase plate drawn on the wrong node). The last line of each run is the verdict, and only SIGNOFF PASS is signed off. While a row of the specification is still open the verdict is SIGNOFF OPEN; signoff/pending lists each open item, the specification's and the project's own, with its reason. CI (.ci/run) installs what it needs, prints that list and runs `make test`.
 
-`make test` starts the four configurations and the offset trim test together. A whole-macro run costs about in proportion to its transistors, and the four buffers hold most of them, so lo_buffer's tails and mirror were drawn in one row of 10 um fingers, which takes its extraction from 234 to 179 transistors (a copy of the block bench with its parallel fingers merged into 49 devices ran in 43 s against 141 s). Every transient deck runs on ngspice's KLU solver, which took the same timepoints and iterations as the default sparse solver in 13% less time on the lo_phase deck; the noise bench keeps the sparse solver, because KLU breaks .noise. The benches step coarser where that was shown to leave their figures in place, each compared at tt with `signoff sim` before it was kept: top and gain at 20 ps (within 0.02 dB of 10 ps, the stack margin within 0.3 mV; on commit 6a947a5 with KLU), the supply tone at 40 ps (its worst figures within 0.3 dB of 20 ps with mismatch off, 72 to 74 dB against the 35 dB limit; on commit 6a947a5 with KLU), trim at 20 ps (the mismatch-off rejection within 0.4 dB of 10 ps), the model bench at 20 ps (gain and intercept within 0.02 dB), lo_phase and the core's bench at 10 ps (within 0.01 dB and 1 ps of 5 ps), supply at 40 ps (the same current and levels as 20 ps) and the supply tone at reltol 3e-4 (within 0.1 dB of 1e-4; commit 76a1da3). The offset trim test runs the trim search alone, because it compares codes only.
+`make test` starts the unit tests, the four configurations and the offset trim test together. A whole-macro run costs about in proportion to its transistors and to its timepoints and Newton iterations. The four buffers hold most of the transistors, so lo_buffer's tails and mirror are one row of 10 um fingers and the replica's pmos row has 4 um fingers, which takes its extraction from 234 to 169 transistors (a copy of the block bench with its parallel fingers merged into 49 devices ran in 43 s against 141 s). Every transient deck runs on ngspice's KLU solver, which took the same timepoints and iterations as the default sparse solver in 13% less time on the lo_phase deck; the noise bench keeps the sparse solver, because KLU breaks .noise. Each bench steps as coarsely and converges as loosely as was shown to leave its figures in place, each setting compared at tt with `signoff sim` against the one before it, with two mismatch samples where the row has samples (on commit de8c3ae unless named):
 
-Each bench's slowest run in the CI run of commit 9c520ca, from its first file to its last, and its time-out, at least 2.5 times that run:
+- trim at 20 ps and reltol 3e-4: the rejections within 0.03 dB and the same codes as at 1e-4, in two thirds of the time; 40 ps moved the rejections by up to 0.5 dB, so the step stays.
+- the model bench at 40 ps and reltol 3e-4: the intercept within 0.01 dB and the transistor gain within 0.05 dB of 20 ps at 1e-4. Its frequencies then moved so that one 100 ns window holds whole periods of every LO, RF and IF (RF 1.0, 1.5 and 2.0 GHz at IF 20 MHz, the two tones at 2.000 and 2.010 GHz with LO 990 MHz), which halves each transient.
+- top and gain at 40 ps, where the step error control takes about 50 ps: within 0.06 dB of 20 ps, the common mode within 0.1 mV and the stack margin within 1.3 mV.
+- lo_phase at 20 ps below 1 GHz (the phase errors within 0.03 deg of 10 ps) and at 10 ps at 1 GHz, where the edges are timed and 20 ps moved the edge by 3 ps.
+- supply at 80 ps: the current within 0.01% and the levels within 0.1 mV of 40 ps.
+- the lo_buffer block bench at 5 ps (the duty-cycle errors within 0.004% of 1 ps) and the core's bench at 20 ps (the gain within 0.02 dB of 10 ps).
+- the supply tone at 40 ps and reltol 3e-4, as before (within 0.3 dB of 20 ps with mismatch off and within 0.1 dB of 1e-4; commits 6a947a5 and 76a1da3). At reltol 1e-3 one of its figures moved by 28 dB, and 80 ps steps took more timepoints than 40 ps, not fewer, so it stays.
+
+The offset trim test runs the trim search alone, because it compares codes only. The whole macro's own rows in signoff/mixer.toml are listed longest bench first, so that the last runs to start are short.
+
+Each bench's slowest run in the CI run of commit b9f27bd, from its first file to its last, and its time-out, at least 2.5 times that run (about four times, since machines here differ in speed by up to four times); the time-outs were set after that run, and a time-out moves no figure:
 
 | bench | runs | slowest run | minutes |
 |---|---|---|---|
-| trim | 9, and 4 searches in the offset trim test | 16.3 min | 70 |
-| model | 3, and 3 for the planted fault | 16.2 min | 45 |
-| supply_tone | 9 | 14.9 min | 70 |
-| supply | 3, and 3 for the planted fault | 8.4 min | 30 |
-| lo_phase | 12 | 5.9 min | 30 |
-| top | 12 | 4.7 min | 30 |
-| gain | 3 | 4.4 min | 40 |
+| trim | 9, and 4 searches in the offset trim test | 19.4 min | 70 |
+| supply_tone | 9 | 13.8 min | 60 |
+| supply | 3, and 3 for the planted fault | 7.1 min | 30 |
+| model | 3, and 3 for the planted fault | 4.8 min | 20 |
+| gain | 3 | 3.5 min | 15 |
+| lo_phase | 12 | 3.2 min | 15 |
+| top | 12 | 2.3 min | 10 |
 | cmfb, bias, noise | 3 each | under 0.5 min | default |
-| mixer_core (its own configuration) | 3 | 2.5 min | 15 |
+| mixer_core (its own configuration) | 3 | 2.2 min | 10 |
 | lo_network (its own configuration) | 3 | under 0.1 min | 1 |
-| lo_buffer (its own configuration) | 3 | 4.5 min | 35 |
+| lo_buffer (its own configuration) | 3 | 1.5 min | 10 |
 
-The first 15 minutes of that run shared the cores with the three block configurations and the offset trim test, so the trim runs there took up to 16 minutes against 10 alone. CI took 72.5 minutes on this eight-core machine: one minute of unit tests, 59 minutes for the whole macro's rows, with the block configurations and the offset trim test beside them, and 12.4 minutes for the whole macro's two planted faults, which signoff runs after the rows with most cores idle. That is over the 60 minutes that should bound CI here (ci_time in signoff/pending); the last CI run with the LO path as schematics (commit 2d2d6b5) took 75.0 minutes.
+The first 20 minutes of that run shared the cores with the unit tests, the three block configurations and the offset trim test's four searches, fifteen processes on eight cores, so the trim runs there took up to 19.4 minutes; the run started last, with the cores less loaded, took 13.3 minutes. CI took 53.0 minutes on this eight-core machine: the whole macro's rows ended 47.4 minutes in, with the unit tests (2 minutes), the block configurations and the offset trim test (10.6 minutes) beside them, and its two planted faults took 5.7 minutes after the rows, the supply bench's three power-up runs being the longest. The CI run before these savings (commit 9c520ca) took 72.5 minutes, and the last one with the LO path as schematics (commit 2d2d6b5) 75.0 minutes.
 
 Tools: ngspice, Icarus Verilog (iverilog -g2012, for the model), Magic, netgen, KLayout with its Python module, Python 3 with NumPy and pytest, GNU make and signoff. The datasheet plots use matplotlib, which CI does not need.

@@ -47,59 +47,59 @@ The sign-off corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high 
 
 ## Results
 
-The tables below are printed by scripts/datasheet_table.py from the values that signoff wrote in the CI run of commit 9c520ca, and from the configurations, which give each row's view: a cell with a layout (mixer_core, lo_network, lo_buffer) is its extraction, capacitance only, every other block its schematic, and the model rows the real-number model. The noise figure is an estimate from .noise. The limits are the specification's and the project's own rows, and each row's verdict is signoff's. The three block configurations ended SIGNOFF PASS and the whole macro's SIGNOFF OPEN, its one open row lo_edge_time (195.1 ps at ss_cold against the project's 150 ps, listed in signoff/pending). Two stretch rows, which gate nothing, are missed: the noise figure estimate at every corner, and supply_current_corners at ff_hot (17.82 mA, where the specification's 17 mA binds at typical only). The tables after the first are the block configurations': the core's gain, the network's phase error and the buffer's duty-cycle error.
+The tables below are printed by scripts/datasheet_table.py from the values that signoff wrote in the CI run of commit b9f27bd, and from the configurations, which give each row's view: a cell with a layout (mixer_core, lo_network, lo_buffer) is its extraction, capacitance only, every other block its schematic, and the model rows the real-number model. The noise figure is an estimate from .noise. The limits are the specification's and the project's own rows, and each row's verdict is signoff's. The three block configurations ended SIGNOFF PASS and the whole macro's SIGNOFF OPEN, its one open row lo_edge_time (195.1 ps at ss_cold against the project's 150 ps, listed in signoff/pending). Two stretch rows, which gate nothing, are missed: the noise figure estimate at every corner, and supply_current_corners at ff_hot (17.82 mA, where the specification's 17 mA binds at typical only). The tables after the first are the block configurations': the core's gain, the network's phase error and the buffer's duty-cycle error.
 
 | row | limit | unit | min | typ | max | view |
 |---|---|---|---|---|---|---|
-| lor_trimmed_500m | at least 26 | dB | 38.42 | 42.09 | 44.04 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
-| lor_trimmed_1g | at least 26 | dB | 35.72 | 40.84 | 42.38 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
-| trim_code_agreement | at most 1 | codes | 0 | 1 | 1 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback, against the model |
-| lor_trimmed_500m_stretch | at least 35 (stretch) | dB | 38.42 | 42.09 | 44.04 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
-| lor_trimmed_1g_stretch | at least 35 (stretch) | dB | 35.72 | 40.84 | 42.38 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
-| lor_untrimmed_500m | at least 26 (stretch) | dB | 37.41 | 39.58 | 43.26 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
-| lor_untrimmed_1g | at least 26 (stretch) | dB | 33.81 | 40.84 | 42.38 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
-| gain_rf_1g | at least 5 | dB | 9.524 | 11.29 | 12.5 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
-| gain_rf_2g | at least 5 | dB | 8.623 | 10.39 | 11.59 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
-| function_typical | at least 5 | dB | 10.9 | 10.9 | 10.9 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
-| function_corners | at least 5 | dB | 9.13 | 10.9 | 12.09 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
-| lo_phase_error | at most 4 | deg | 1.944 | 1.944 | 3.315 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
-| supply_tone_1m | at least 35 | dB | 53.99 | 57.07 | 61.49 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
-| supply_tone_10m | at least 35 | dB | 50.35 | 61.55 | 64.36 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
+| lor_trimmed_500m | at least 26 | dB | 39.79 | 41.06 | 47.38 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
+| lor_trimmed_1g | at least 26 | dB | 35.49 | 37.85 | 42.15 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
+| trim_code_agreement | at most 1 | codes | 0 | 0 | 1 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback, against the model |
+| lor_trimmed_500m_stretch | at least 35 (stretch) | dB | 39.79 | 41.06 | 47.38 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
+| lor_trimmed_1g_stretch | at least 35 (stretch) | dB | 35.49 | 37.85 | 42.15 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
+| lor_untrimmed_500m | at least 26 (stretch) | dB | 39.51 | 41.84 | 45.75 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
+| lor_untrimmed_1g | at least 26 (stretch) | dB | 35.69 | 37.85 | 42.09 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
+| gain_rf_1g | at least 5 | dB | 9.514 | 11.28 | 12.49 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
+| gain_rf_2g | at least 5 | dB | 8.568 | 10.34 | 11.53 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
+| function_typical | at least 5 | dB | 10.87 | 10.87 | 10.87 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
+| function_corners | at least 5 | dB | 9.104 | 10.87 | 12.06 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
+| lo_phase_error | at most 4 | deg | 1.932 | 1.932 | 3.33 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
+| supply_tone_1m | at least 35 | dB | 47.54 | 53.28 | 57.28 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
+| supply_tone_10m | at least 35 | dB | 43.56 | 54.11 | 56.88 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
 | supply_current | at most 17 | mA | 14.91 | 14.91 | 14.91 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
 | cmfb_phase_margin | at least 45 | deg | 67.32 | 70.01 | 72.71 | extracted mixer_core; schematic bias_mirror, cm_feedback |
-| iip3_rf_2g | at least -10 | dBm | -3.954 | -2.418 | -0.6724 | model |
-| model_gain_agreement | at most 1 | dB | 0.0007069 | 0.002827 | 0.03871 | model |
+| iip3_rf_2g | at least -10 | dBm | -3.951 | -2.365 | -0.6016 | model |
+| model_gain_agreement | at most 1 | dB | 0.003226 | 0.003226 | 0.0374 | model |
 | noise_figure_dsb | at most 14 (stretch) | dB | 15.84 | 16.27 | 16.95 | estimate from .noise, extracted mixer_core; schematic bias_mirror |
-| output_common_mode_low | at least 1.3 | V | 1.356 | 1.449 | 1.523 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
-| output_common_mode_high | at most 1.6 | V | 1.368 | 1.45 | 1.535 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
-| stack_margin | at least 0 | mV | 97.67 | 150.9 | 171.4 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
-| lo_phase_error_mismatch | at most 4 | deg | 2.085 | 2.402 | 3.534 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
-| lo_edge_time | at most 150 | ps | 167 | 178.8 | 195.1 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
 | power_up_common_mode_low | at least 1.3 | V | 1.365 | 1.439 | 1.513 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
 | power_up_common_mode_high | at most 1.6 | V | 1.365 | 1.439 | 1.513 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
+| supply_current_corners | at most 17 (stretch) | mA | 12.45 | 14.91 | 17.82 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
+| lo_phase_error_mismatch | at most 4 | deg | 1.786 | 2.204 | 3.745 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
+| lo_edge_time | at most 150 | ps | 167 | 178.8 | 195.1 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
+| output_common_mode_low | at least 1.3 | V | 1.346 | 1.428 | 1.511 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
+| output_common_mode_high | at most 1.6 | V | 1.369 | 1.449 | 1.537 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
+| stack_margin | at least 0 | mV | 112.3 | 151.2 | 166 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
 | bias_margin | at least 50 | mV | 157.8 | 313.1 | 347.5 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
 | buffer_reference | at least -15 and at most 15 | % | -7.72 | -0.01371 | 7.61 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
-| supply_current_corners | at most 17 (stretch) | mA | 12.45 | 14.91 | 17.82 | extracted lo_buffer, lo_network, mixer_core; schematic bias_mirror, cm_feedback |
 
-From the CI run of commit 9c520ca on a fresh clone (.ci/run, empty HOME). Minimum and maximum are taken over every corner and sample that the row runs, and typ is the figure at tt, the median of its samples where the row has samples. Schematic blocks carry junction areas, and the benches of the whole macro carry the estimated wire loads between its blocks.
+From the CI run of commit b9f27bd on a fresh clone (.ci/run, empty HOME). Minimum and maximum are taken over every corner and sample that the row runs, and typ is the figure at tt, the median of its samples where the row has samples. Schematic blocks carry junction areas, and the benches of the whole macro carry the estimated wire loads between its blocks.
 
 | row | limit | unit | min | typ | max | view |
 |---|---|---|---|---|---|---|
-| gain_rf_2g | at least 5 | dB | 7.681 | 9.857 | 11.34 | extracted mixer_core; schematic bias_mirror |
+| gain_rf_2g | at least 5 | dB | 7.662 | 9.837 | 11.32 | extracted mixer_core; schematic bias_mirror |
 
-From the CI run of commit 9c520ca on a fresh clone (.ci/run, empty HOME). Minimum and maximum are taken over every corner and sample that the row runs, and typ is the figure at tt, the median of its samples where the row has samples. Schematic blocks carry junction areas, and the benches of the whole macro carry the estimated wire loads between its blocks.
+From the CI run of commit b9f27bd on a fresh clone (.ci/run, empty HOME). Minimum and maximum are taken over every corner and sample that the row runs, and typ is the figure at tt, the median of its samples where the row has samples. Schematic blocks carry junction areas, and the benches of the whole macro carry the estimated wire loads between its blocks.
 
 | row | limit | unit | min | typ | max | view |
 |---|---|---|---|---|---|---|
 | phase_error | at most 2.5 | deg | 0.2822 | 0.6176 | 1.403 | extracted lo_network; schematic bias_mirror, lo_buffer |
 
-From the CI run of commit 9c520ca on a fresh clone (.ci/run, empty HOME). Minimum and maximum are taken over every corner and sample that the row runs, and typ is the figure at tt, the median of its samples where the row has samples. Schematic blocks carry junction areas, and the benches of the whole macro carry the estimated wire loads between its blocks.
+From the CI run of commit b9f27bd on a fresh clone (.ci/run, empty HOME). Minimum and maximum are taken over every corner and sample that the row runs, and typ is the figure at tt, the median of its samples where the row has samples. Schematic blocks carry junction areas, and the benches of the whole macro carry the estimated wire loads between its blocks.
 
 | row | limit | unit | min | typ | max | view |
 |---|---|---|---|---|---|---|
-| duty_error_1g | at least -0.1 and at most 0.1 | % | -0.00925 | 0.007 | 0.02363 | extracted lo_buffer; schematic switch_quad |
+| duty_error_1g | at least -0.1 and at most 0.1 | % | -0.01075 | 0.01013 | 0.03138 | extracted lo_buffer; schematic switch_quad |
 
-From the CI run of commit 9c520ca on a fresh clone (.ci/run, empty HOME). Minimum and maximum are taken over every corner and sample that the row runs, and typ is the figure at tt, the median of its samples where the row has samples. Schematic blocks carry junction areas, and the benches of the whole macro carry the estimated wire loads between its blocks.
+From the CI run of commit b9f27bd on a fresh clone (.ci/run, empty HOME). Minimum and maximum are taken over every corner and sample that the row runs, and typ is the figure at tt, the median of its samples where the row has samples. Schematic blocks carry junction areas, and the benches of the whole macro carry the estimated wire loads between its blocks.
 
 ### Supply current
 
@@ -107,13 +107,13 @@ The specification's 17 mA binds at tt, 1.8 V and 27 C, where the macro draws 14.
 
 | where | supply current | source |
 |---|---|---|
-| tt, 1.8 V, 27 C | 14.91 mA | CI run of commit 9c520ca |
-| ss_cold (ss, 1.71 V, -40 C, high R and C) | 12.45 mA | CI run of commit 9c520ca |
-| ff_hot (ff, 1.89 V, 105 C, low R and C) | 17.82 mA | CI run of commit 9c520ca |
+| tt, 1.8 V, 27 C | 14.91 mA | CI run of commit b9f27bd |
+| ss_cold (ss, 1.71 V, -40 C, high R and C) | 12.45 mA | CI run of commit b9f27bd |
+| ff_hot (ff, 1.89 V, 105 C, low R and C) | 17.82 mA | CI run of commit b9f27bd |
 | ff, -40 C, 1.89 V, low R and C (crossing) | 17.70 mA | make crossings, commit e0615de (doc/crossings.rst) |
 | tt, 27 C, low R and C (crossing) | 16.66 mA | make crossings, commit e0615de (doc/crossings.rst) |
 
-The crossings were run on the drawn LO path and core, the same layouts as the CI run's. The supply current is set by the LO buffers' resistor-loaded stages, whose tails follow vdd over the on-chip resistors, so it rises with the supply and with low R.
+The crossings were run on the drawn LO path and core of commit e0615de, whose only difference from the CI run's layouts is the buffer replica's pmos row, then in 2 um fingers. The supply current is set by the LO buffers' resistor-loaded stages, whose tails follow vdd over the on-chip resistors, so it rises with the supply and with low R.
 
 Thirty mismatch samples at ss_cold on the drawn LO path and core (doc/mismatch.rst, make mismatch on commit 9c520ca) give at least 32.8 dB at 500 MHz and 30.9 dB at 1 GHz after trim, above the 26 dB limit and under the 35 dB stretch figure at two and four seeds; with the LO path as schematics (commit 8f14ec7) they gave 36.5 and 34.7 dB. The crossings on the drawn LO path (doc/crossings.rst, commit e0615de) met every row but the LO edge time, which misses the project's 150 ps at five of the seven crossings (234.5 ps at the worst, ss, 105 C, 1.71 V, high R and C), and the trim's stretch figure at 1 GHz at ss, 105 C, 1.71 V, high R and C (33.7 dB after trim over two samples).
 
@@ -131,7 +131,7 @@ Output spectrum of the I and Q outputs with two tones at 2.005 and 2.010 GHz, -2
 
 ![output spectrum](output_spectrum.png)
 
-Layout of mixer_core, 124.6 um by 255.5 um (31,828 um2), from build/gds/mixer_core.gds (`make plot`). The LO ports leave across the top edge in the order 90, 0, 45, 135, and the baseband, tail and bleed ports across the bottom. lo_network measures 213.9 um by 60.7 um (12,993 um2), its eight phases leaving across its top edge in the order p90_n, p90_p, p0_n, p0_p, p45_p, p45_n, p135_p, p135_n, and lo_buffer 99.6 um by 209.1 um (20,839 um2), its LO input and output on opposite edges (build/gds/lo_network.gds and build/gds/lo_buffer.gds, `make gds`). The three drawn blocks take 128,177 um2 with four buffers, against the 0.093 mm2 that the architecture's area budget gives them; bias_mirror, cm_feedback and the floorplan are not drawn yet, so the macro's area is not known.
+Layout of mixer_core, 124.6 um by 255.5 um (31,828 um2), from build/gds/mixer_core.gds (`make plot`). The LO ports leave across the top edge in the order 90, 0, 45, 135, and the baseband, tail and bleed ports across the bottom. lo_network measures 213.9 um by 60.7 um (12,993 um2), its eight phases leaving across its top edge in the order p90_n, p90_p, p0_n, p0_p, p45_p, p45_n, p135_p, p135_n, and lo_buffer 99.6 um by 211.1 um (21,038 um2), its LO input and output on opposite edges (build/gds/lo_network.gds and build/gds/lo_buffer.gds, `make gds`). The three drawn blocks take 128,973 um2 with four buffers, against the 0.093 mm2 that the architecture's area budget gives them; bias_mirror, cm_feedback and the floorplan are not drawn yet, so the macro's area is not known.
 
 ![mixer_core layout](mixer_core_layout.png)
 
